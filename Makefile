@@ -1,0 +1,35 @@
+# rotor-follower
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := level step static offset supply ripple startup
+
+.PHONY: test pytest signoff typical tables design budget clean
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+typical:
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/rotor_follower.toml $$bench --corner tt || exit 1; \
+	done
+
+tables:
+	$(MAKE) -C sizing tables
+
+design:
+	$(MAKE) -C design all
+
+budget:
+	python3 -m budget.budget
+
+clean:
+	rm -rf build

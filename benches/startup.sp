@@ -1,0 +1,46 @@
+* start-up of the follower from inner nodes preset to a rail
+.include ../blocks/rotor_follower.spice
+.param vdd=0.5 cload=150p level=0.5 preset=0
+
+* enable is high from the start, so it can't overwrite the presets
+vdd vdd 0 {vdd}
+ben en 0 v=v(vdd)
+
+vin src 0 {level*vdd}
+rin src inp 100k
+cl out 0 {cload}
+xdut vdd 0 en inp out rotor_follower
+
+* hold node at the input, every inner node at one rail
+.ic v(out)={level*vdd}
+.ic v(xdut.xota.mulp)={preset*vdd} v(xdut.xota.muln)={preset*vdd}
+.ic v(xdut.xota.mulbp)={preset*vdd} v(xdut.xota.mulbn)={preset*vdd}
+.ic v(xdut.xota.pd)={preset*vdd} v(xdut.xota.eq)={preset*vdd}
+.ic v(xdut.xota.upb)={preset*vdd} v(xdut.xota.dn)={preset*vdd}
+.ic v(xdut.xota.xcep.up)={preset*vdd} v(xdut.xota.xcep.down)={preset*vdd}
+.ic v(xdut.xota.xcen.up)={preset*vdd} v(xdut.xota.xcen.down)={preset*vdd}
+.ic v(xdut.xota.xtip.n1)={preset*vdd} v(xdut.xota.xtip.n2)={preset*vdd}
+.ic v(xdut.xota.xtin.n1)={preset*vdd} v(xdut.xota.xtin.n2)={preset*vdd}
+.ic v(xdut.xota.xeq.eqb)={preset*vdd}
+.ic v(xdut.xota.xswap.enb)={preset*vdd} v(xdut.xota.xswap.x1)={preset*vdd}
+.ic v(xdut.xota.xswap.x2)={preset*vdd} v(xdut.xota.xswap.x)={preset*vdd}
+.ic v(xdut.xota.xswap.x3)={preset*vdd} v(xdut.xota.xswap.xn)={preset*vdd}
+.ic v(xdut.xota.xswap.d1)={preset*vdd} v(xdut.xota.xswap.dp)={preset*vdd}
+.ic v(xdut.xota.xswap.dn)={preset*vdd} v(xdut.xota.xswap.pdb)={preset*vdd}
+.ic v(xdut.xota.xswap.e1)={preset*vdd} v(xdut.xota.xswap.e2)={preset*vdd}
+.ic v(xdut.xota.xswap.e3)={preset*vdd} v(xdut.xota.xswap.e4)={preset*vdd}
+.ic v(xdut.xota.xswap.eqb)={preset*vdd}
+.ic v(xdut.xota.xdec.mulbpn)={preset*vdd} v(xdut.xota.xdec.mulbnn)={preset*vdd}
+.ic v(xdut.xota.xdec.enb)={preset*vdd} v(xdut.xota.xdec.u1)={preset*vdd}
+.ic v(xdut.xota.xdec.u2)={preset*vdd} v(xdut.xota.xdec.d1)={preset*vdd}
+.ic v(xdut.xota.xdec.d2)={preset*vdd}
+
+.save v(out) v(xdut.xota.pd) v(vdd)
+.control
+set num_threads=1
+tran 10n 300u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(out) v(xdut.xota.pd) v(vdd)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Error, offset, power and loop budgets."""

@@ -1,0 +1,24 @@
+# Design runs of rotor-follower (need PDK_ROOT and ngspice on PATH)
+
+PYTHON ?= python3
+COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
+
+.PHONY: all slopes carried tdelay
+
+# each target already runs two ngspice processes at once
+.NOTPARALLEL:
+
+all: tdelay slopes carried
+
+tdelay:
+	$(PYTHON) tdelay.py
+
+# The slopes take t_D from the tdelay CSV, which is rebuilt first if it is older than the blocks.
+slopes: results/tdelay.csv
+	$(PYTHON) slopes.py
+
+results/tdelay.csv: tdelay.py decks/tdelay.sp $(COMMON)
+	$(PYTHON) tdelay.py
+
+carried:
+	$(PYTHON) carried.py

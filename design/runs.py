@@ -1,0 +1,345 @@
+"""Shared pieces of the design runs: corners, ngspice runs, waveform checks and result files."""
+
+import concurrent.futures
+import dataclasses
+import hashlib
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+BLOCKS = ROOT / "blocks"
+DECKS = HERE / "decks"
+RESULTS = HERE / "results"
+
+MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+MAX_PARALLEL = 2
+NGSPICE_TIMEOUT_S = 1800
+DONE_MARKER = "design deck finished"
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure import crossings  # noqa: E402
+
+
+class DesignError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+
+
+CORNERS = (
+    Corner("tt", 0.50, 27.0),
+    Corner("ss", 0.45, 0.0),
+    Corner("ff", 0.55, 70.0),
+)
+
+
+# arithmetic
+
+def slope_ratio(first, second):
+    """Larger over smaller of two slope magnitudes; both must be positive and finite."""
+    values = [float(first), float(second)]
+    for value in values:
+        if not np.isfinite(value) or value <= 0:
+            raise DesignError(f"slope ratio needs two positive slopes, got {first!r} and {second!r}")
+    return max(values) / min(values)
+
+
+def secant_slope(t, v, centre, half_window, direction):
+    """|dV/dt| between the first crossings of centre - half_window and centre + half_window in one direction."""
+    if half_window <= 0:
+        raise DesignError(f"half window must be positive, got {half_window}")
+    if direction == "rise":
+        start_level, end_level = centre - half_window, centre + half_window
+    elif direction == "fall":
+        start_level, end_level = centre + half_window, centre - half_window
+    else:
+        raise DesignError(f"direction must be 'rise' or 'fall', got {direction!r}")
+
+    starts = crossings(t, v, start_level, direction)
+    if len(starts) == 0:
+        raise DesignError(f"never crosses {start_level:.4g} V ({direction})")
+    ends = crossings(t, v, end_level, direction)
+    ends = ends[ends > starts[0]]
+    if len(ends) == 0:
+        raise DesignError(f"crosses {start_level:.4g} V but never {end_level:.4g} V ({direction})")
+    return 2 * half_window / (ends[0] - starts[0])
+
+
+def only_crossing(t, v, level, direction, t_start, t_stop, what):
+    """The one crossing of level in (t_start, t_stop); raises on none or several."""
+    found = crossings(t, v, level, direction)
+    found = found[(found > t_start) & (found < t_stop)]
+    if len(found) != 1:
+        raise DesignError(
+            f"{what}: {len(found)} {direction} crossings of {level:.4g} V between "
+            f"{t_start * 1e6:.4g} and {t_stop * 1e6:.4g} us, expected exactly one"
+        )
+    return float(found[0])
+
+
+def load_sweep(path, names):
+    """Read a wrdata file of a DC sweep (wr_singlescale, wr_vecnames) into a dict with the scale as 'sweep'."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: file not found")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise DesignError(f"{path}: fewer than 2 data rows")
+    header = lines[0]
+    if header[1:] != list(names):
+        raise DesignError(f"{path}: columns {' '.join(header[1:])} are not the expected {' '.join(names)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise DesignError(f"{path}: line {number} has {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise DesignError(f"{path}: line {number} has a non-numeric field") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise DesignError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise DesignError(f"{path}: sweep is not strictly increasing")
+
+    result = {"sweep": data[:, 0]}
+    for index, name in enumerate(names, start=1):
+        result[name] = data[:, index]
+    return result
+
+
+def trip_point(vin, vout, vdd):
+    """Input voltage at which the falling transfer curve of an inverting stage crosses VDD/2."""
+    falling = crossings(vin, vout, vdd / 2, "fall")
+    rising = crossings(vin, vout, vdd / 2, "rise")
+    if len(falling) != 1 or len(rising):
+        raise DesignError(
+            f"transfer curve crosses VDD/2 {len(falling)} times falling and {len(rising)} rising, expected one fall"
+        )
+    return float(falling[0])
+
+
+def wire_loads(text):
+    """Wire capacitors of rotor_ota by node, in farads, from its netlist text."""
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    loads = {}
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "rotor_ota"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c"):
+            match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpn]?)", fields[3].lower()) if len(fields) == 4 else None
+            value = float(match.group(1)) * units.get(match.group(2), 1.0) if match else None
+            if value is None or fields[2].lower() != "vss" or not 0 < value < 1e-9:
+                raise DesignError(f"rotor_ota wire load line not understood: {line.strip()}")
+            loads[fields[1].lower()] = value
+    if not loads:
+        raise DesignError("no wire loads found in rotor_ota")
+    return loads
+
+
+def rotor_wire_loads(blocks, names):
+    loads = wire_loads((blocks / "rotor_ota.spice").read_text())
+    missing = [name for name in names if name not in loads]
+    if missing:
+        raise DesignError(f"rotor_ota has no wire load on {', '.join(missing)}")
+    return {name: loads[name] for name in names}
+
+
+# formatting
+
+def engineering(value, unit, digits=3):
+    prefixes = ((1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, ""))
+    scale, prefix = prefixes[0]
+    for candidate, name in prefixes:
+        if abs(value) >= candidate:
+            scale, prefix = candidate, name
+    return f"{value / scale:.{digits}g} {prefix}{unit}"
+
+
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(field) for field in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def generated_line(name):
+    return f"generated by make -C design {name} (design/{name}.py), do not edit"
+
+
+def csv_text(name, rows):
+    lines = [f"# {generated_line(name)}"] + [",".join(str(field) for field in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def write_result(name, text, extra=None):
+    """Write design/results/NAME.md, and any extra files, only once every text is ready."""
+    files = {f"{name}.md": f"<!-- {generated_line(name)} -->\n{text}", **(extra or {})}
+    RESULTS.mkdir(exist_ok=True)
+    for file_name, content in files.items():
+        (RESULTS / f"{file_name}.part").write_text(content)
+    for file_name in files:
+        os.replace(RESULTS / f"{file_name}.part", RESULTS / file_name)
+    return RESULTS / f"{name}.md"
+
+
+# ngspice
+
+def model_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    library = pathlib.Path(root) / MODEL_LIBRARY
+    if not library.is_file():
+        raise DesignError(f"model library {library} not found (PDK_ROOT={root})")
+    if shutil.which("ngspice") is None:
+        raise DesignError("ngspice is not on PATH")
+    return library
+
+
+def check_log(log_text, deck_name):
+    """Raise on any sign in the ngspice log that the run went wrong."""
+    fatal = (
+        r"could not find a valid modelname",
+        r"timestep too small",
+        r"no such vector",
+        r"can't find",
+        r"cannot open",
+        r"not found",
+        r"\bfatal\b",
+        r"aborted",
+        r"\berror\b",
+        r"\bfailed\b",
+    )
+    for pattern in fatal:
+        for line in log_text.splitlines():
+            if re.search(pattern, line, re.IGNORECASE):
+                raise DesignError(f"{deck_name}: ngspice reported: {line.strip()}")
+    if DONE_MARKER not in log_text:
+        raise DesignError(f"{deck_name}: ngspice stopped before the end of the deck")
+
+
+@dataclasses.dataclass
+class Run:
+    """One ngspice run: a bench deck from design/decks at one corner, in its own folder."""
+
+    name: str
+    deck: str
+    corner: Corner
+    params: dict
+    controls: dict
+    blocks: pathlib.Path
+
+    def top_deck(self, library):
+        params = {"vdd": self.corner.vdd, **self.params}
+        lines = [
+            f"* {self.deck} at {self.corner.name}, {self.corner.vdd:g} V, {self.corner.temp:g} C",
+            f".lib {library} {self.corner.name}",
+            f".temp {self.corner.temp:g}",
+            f".include {self.blocks / 'rotor_ota.spice'}",
+            "",
+            ".control",
+            "set " + " ".join(f"{key}={value:.6g}" for key, value in self.controls.items()),
+            ".endc",
+            "",
+            f".include {DECKS / (self.deck + '.sp')}",
+            ".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()),
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+
+def run_one(run, library, run_dir):
+    folder = run_dir / run.name
+    folder.mkdir(parents=True)
+    deck = folder / f"{run.name}.sp"
+    deck.write_text(run.top_deck(library))
+    log = folder / "ngspice.log"
+    try:
+        with log.open("w") as stream:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name],
+                cwd=folder,
+                stdout=stream,
+                stderr=subprocess.STDOUT,
+                timeout=NGSPICE_TIMEOUT_S,
+            )
+    except subprocess.TimeoutExpired:
+        raise DesignError(f"{deck}: ngspice did not finish within {NGSPICE_TIMEOUT_S} s") from None
+    check_log(log.read_text(errors="replace"), str(deck))
+    if result.returncode != 0:
+        raise DesignError(f"{deck}: ngspice exited with status {result.returncode}")
+    return folder
+
+
+def run_all(runs, library, run_dir):
+    """Run every deck, two at a time, and return their folders in order; raise the first failure."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+        futures = [pool.submit(run_one, run, library, run_dir) for run in runs]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
+def fingerprint(blocks):
+    """SHA-256 over the names and contents of the .spice files in a blocks folder, first 12 hex digits."""
+    digest = hashlib.sha256()
+    files = sorted(pathlib.Path(blocks).glob("*.spice"))
+    if not files:
+        raise DesignError(f"no .spice files in {blocks}")
+    for path in files:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:12]
+
+
+def netlist_note(blocks):
+    return f"The figures are for the blocks/ netlists whose fingerprint (design/runs.py) is {fingerprint(blocks)}."
+
+
+def main(name, body):
+    """Run body(library, run_dir, blocks) on a snapshot of blocks/ in a fresh run folder.
+
+    Every run of a target reads the same snapshot, so an edit to blocks/ during the target can't mix two
+    netlists in one result. The folder is kept on failure, and any error exits non-zero.
+    """
+    try:
+        library = model_library()
+    except DesignError as error:
+        sys.exit(f"{name}: {error}")
+
+    run_dir = pathlib.Path(tempfile.mkdtemp(prefix=f"rotor-design-{name}-"))
+    failed = True
+    try:
+        blocks = run_dir / "blocks"
+        shutil.copytree(BLOCKS, blocks)
+        target = body(library, run_dir, blocks)
+        failed = False
+    except (DesignError, ValueError, OSError) as error:
+        sys.exit(f"{name}: {error}")
+    finally:
+        if failed:
+            print(f"{name}: ngspice run folder kept in {run_dir}", file=sys.stderr)
+        else:
+            shutil.rmtree(run_dir, ignore_errors=True)
+    print(f"{name}: wrote {target.relative_to(ROOT)}")

@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+"""t_D of the mcswap_driver and the EQ pulse at each corner, beside the output stage's full-drive current."""
+
+import numpy as np
+
+import runs
+from measure import load_wrdata, window_mean
+
+# A half period too short for PD to follow is rerun four times longer, at most three runs in all.
+FIRST_HALF = {"tt": 2e-6, "ss": 20e-6, "ff": 0.5e-6}
+GROWTH = 4
+ATTEMPTS = 3
+STEPS_PER_HALF = 4000
+SETTLED = 0.05  # of VDD from the rail at the end of each half period
+
+CSV_NAME = "tdelay.csv"
+
+
+def make_run(corner, half, loads, blocks, attempt):
+    return runs.Run(
+        name=f"{corner.name}_{attempt}",
+        deck="tdelay",
+        corner=corner,
+        params={"half": half, "cmulb": loads["mulbp"], "cpd": loads["pd"], "ceq": loads["eq"]},
+        controls={"tstop": 4.5 * half, "tmax": half / STEPS_PER_HALF},
+        blocks=blocks,
+    )
+
+
+def edge_delay(time, first, second, pd, equalise, vdd, start, stop, mul_direction):
+    """t_D and EQ width for one swap: both MULB crossing VDD/2 in mul_direction, then PD the other way."""
+    level = vdd / 2
+    pd_direction = "rise" if mul_direction == "fall" else "fall"
+    both = max(
+        runs.only_crossing(time, first, level, mul_direction, start, stop, "MULBP"),
+        runs.only_crossing(time, second, level, mul_direction, start, stop, "MULBN"),
+    )
+    pd_edge = runs.only_crossing(time, pd, level, pd_direction, start, stop, "PD")
+    if pd_edge <= both:
+        raise runs.DesignError(f"PD switches at {pd_edge * 1e6:.4g} us, before both MULB at {both * 1e6:.4g} us")
+    eq_rise = runs.only_crossing(time, equalise, level, "rise", start, stop, "EQ")
+    eq_fall = runs.only_crossing(time, equalise, level, "fall", start, stop, "EQ")
+    if eq_fall <= eq_rise:
+        raise runs.DesignError("EQ falls before it rises")
+    return pd_edge - both, eq_fall - eq_rise
+
+
+def settled(time, pd, vdd, stop, high):
+    value = np.interp(stop, time, pd)
+    return value > (1 - SETTLED) * vdd if high else value < SETTLED * vdd
+
+
+def measure(folder, corner, half):
+    """t_D after both MULB fall (PD rising) and after both rise (PD falling), EQ widths and full-drive currents."""
+    data = load_wrdata(folder / "tdelay.txt", ["v(mulbp)", "v(mulbn)", "v(pd)", "v(equalise)", "i(vpull)", "i(vpush)"])
+    time = data["time"]
+    vdd = corner.vdd
+    traces = (data["v(mulbp)"], data["v(mulbn)"], data["v(pd)"], data["v(equalise)"])
+
+    # second period: MUL rises at 2.5 half, falls at 3.5 half
+    rising_start, falling_start, stop = 2.5 * half, 3.5 * half, 4.5 * half
+    if not (settled(time, traces[2], vdd, falling_start, True) and settled(time, traces[2], vdd, stop, False)):
+        return None
+    td_rise, eq_rise = edge_delay(time, *traces, vdd, rising_start, falling_start, "fall")
+    td_fall, eq_fall = edge_delay(time, *traces, vdd, falling_start, stop, "rise")
+
+    pull_up = -window_mean(time, data["i(vpull)"], half, stop)
+    pull_down = window_mean(time, data["i(vpush)"], half, stop)
+    if pull_up <= 0 or pull_down <= 0:
+        raise runs.DesignError(
+            f"{folder}: full-drive currents {pull_up:.4g} A and {pull_down:.4g} A have the wrong sign"
+        )
+    return {
+        "td_pd_rise": td_rise,
+        "td_pd_fall": td_fall,
+        "eq_after_rise": eq_rise,
+        "eq_after_fall": eq_fall,
+        "ion_p": pull_up,
+        "ion_n": pull_down,
+    }
+
+
+def body(library, run_dir, blocks):
+    loads = runs.rotor_wire_loads(blocks, ["mulbp", "pd", "eq"])
+    found = {}
+    pending = {corner: FIRST_HALF[corner.name] for corner in runs.CORNERS}
+    for attempt in range(ATTEMPTS):
+        batch = [(corner, half, make_run(corner, half, loads, blocks, attempt)) for corner, half in pending.items()]
+        folders = runs.run_all([run for _, _, run in batch], library, run_dir)
+        retry = {}
+        for (corner, half, _), folder in zip(batch, folders):
+            result = measure(folder, corner, half)
+            if result is None:
+                retry[corner] = half * GROWTH
+            else:
+                found[corner.name] = result
+        pending = retry
+        if not pending:
+            break
+    if pending:
+        names = ", ".join(f"{corner.name} ({half / GROWTH * 1e6:g} us)" for corner, half in pending.items())
+        raise runs.DesignError(f"PD does not settle within the longest half period at {names}")
+
+    rows = csv_rows(found, runs.fingerprint(blocks))
+    return runs.write_result("tdelay", report(found, blocks), {CSV_NAME: runs.csv_text("tdelay", rows)})
+
+
+def csv_rows(found, netlist):
+    header = ["blocks", "corner", "td_pd_rise_s", "td_pd_fall_s", "eq_width_pd_rise_s", "eq_width_pd_fall_s",
+              "ion_p_a", "ion_n_a"]
+    rows = [header]
+    for corner in runs.CORNERS:
+        result = found[corner.name]
+        rows.append(
+            [netlist, corner.name]
+            + [
+                f"{result[key]:.6g}"
+                for key in ("td_pd_rise", "td_pd_fall", "eq_after_rise", "eq_after_fall", "ion_p", "ion_n")
+            ]
+        )
+    return rows
+
+
+def report(found, blocks):
+    rows = []
+    for corner in runs.CORNERS:
+        result = found[corner.name]
+        rows.append(
+            [
+                f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)",
+                runs.engineering(result["td_pd_rise"], "s"),
+                runs.engineering(result["td_pd_fall"], "s"),
+                runs.engineering(result["eq_after_rise"], "s"),
+                runs.engineering(result["eq_after_fall"], "s"),
+                runs.engineering(result["ion_p"], "A"),
+                runs.engineering(result["ion_n"], "A"),
+            ]
+        )
+    header = ["Corner", "t_D, PD rising", "t_D, PD falling", "EQ width, PD rising", "EQ width, PD falling",
+              "I_ON MPO", "I_ON MNO"]
+
+    slow, fast = found["ss"], found["ff"]
+    spread = [
+        ["t_D, PD rising", f"{slow['td_pd_rise'] / fast['td_pd_rise']:.3g}"],
+        ["t_D, PD falling", f"{slow['td_pd_fall'] / fast['td_pd_fall']:.3g}"],
+        ["1 / I_ON MPO", f"{fast['ion_p'] / slow['ion_p']:.3g}"],
+        ["1 / I_ON MNO", f"{fast['ion_n'] / slow['ion_n']:.3g}"],
+    ]
+    text = [
+        "# mcswap_driver delay",
+        "",
+        "The mcswap_driver runs with EN high. Its MULBP and MULBN come from two trip_inverters on one input "
+        "pulse and are loaded by the state_decoder. PD is loaded by two c_elements and EQ by an equaliser, with "
+        "the wire loads of rotor_ota. t_D runs from the later of the two MULB crossings of VDD/2 to PD crossing "
+        "VDD/2, on the second of two periods. PD rises after both MULB fall (MUL has risen) and falls after "
+        "both MULB rise. The EQ width is taken between its crossings of VDD/2 in the same swap.",
+        "",
+        "I_ON is the full drive of the output_stage devices, with UPB at VSS, DN at VDD and OUT held at VDD/2.",
+        "",
+        runs.markdown_table(header, rows),
+        "",
+        "t_D is meant to track I_ON over corners, so the ss to ff spread of t_D should match that of 1 / I_ON.",
+        "",
+        runs.markdown_table(["Quantity", "ss / ff"], spread),
+        "",
+        runs.netlist_note(blocks),
+        "",
+    ]
+    return "\n".join(text)
+
+
+if __name__ == "__main__":
+    runs.main("tdelay", body)

@@ -1,0 +1,22 @@
+"""Waveform measurements for the rotor-follower testbenches."""
+
+from .edges import crossings, peak_to_peak, period_average, whole_periods, window_mean
+from .figures import figure_line, worst, worst_by
+from .step import gbw_from_rise, overshoot_pct, rise_time, settling_time
+from .waveform import load_wrdata
+
+__all__ = [
+    "crossings",
+    "figure_line",
+    "gbw_from_rise",
+    "load_wrdata",
+    "overshoot_pct",
+    "peak_to_peak",
+    "period_average",
+    "rise_time",
+    "settling_time",
+    "whole_periods",
+    "window_mean",
+    "worst",
+    "worst_by",
+]
