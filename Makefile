@@ -2,7 +2,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := level step static offset supply ripple startup
 
-.PHONY: test pytest signoff typical tables design budget clean
+.PHONY: test pytest signoff typical tables design budget plots clean
 
 test: pytest signoff
 
@@ -24,12 +24,17 @@ typical:
 
 tables:
 	$(MAKE) -C sizing tables
+	$(MAKE) -C design tdelay
 
 design:
 	$(MAKE) -C design all
 
 budget:
 	python3 -m budget.budget
+
+# after a signoff run
+plots:
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

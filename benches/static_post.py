@@ -8,6 +8,8 @@ from common import measure
 
 WINDOW = 30e-6
 TOLERANCE = 0.2e-3
+# end of each level's segment in static.sp
+SEGMENT_END = {"50": 150e-6, "10": 300e-6, "90": 450e-6}
 LEVELS = ("10", "50", "90")
 
 
@@ -18,22 +20,21 @@ def spread(errors):
 
 
 def figures():
-    names = ["v(vdd)"]
-    for level in LEVELS:
-        names += [f"v(src{level})", f"v(out{level})", f"v(xdut{level}.xota.pd)"]
-    data = common.load("static.dat", names)
+    data = common.load("static.dat", ["v(vdd)", "v(src)", "v(out)", "v(xdut.xota.pd)"])
     t = data["time"]
     threshold = 0.5 * common.supply_level(data)
+    difference = data["v(out)"] - data["v(src)"]
+    clock = data["v(xdut.xota.pd)"]
+    if t[-1] < SEGMENT_END["90"] * (1 - 1e-6):
+        raise ValueError(f"the record ends at {t[-1] * 1e6:.4g} us, before the 90% segment does")
 
     errors = {}
     for level in LEVELS:
-        difference = data[f"v(out{level})"] - data[f"v(src{level})"]
-        clock = data[f"v(xdut{level}.xota.pd)"]
         try:
-            errors[level], _, _ = common.settled_mean(t, difference, clock, threshold, t[-1], WINDOW, TOLERANCE)
+            errors[level], _, _ = common.settled_mean(t, difference, clock, threshold, SEGMENT_END[level], WINDOW, TOLERANCE)
         except ValueError as error:
-            raise ValueError(f"follower at {level}%: {error}") from None
-        print(f"follower at {level}%: error {1e3 * errors[level]:.4f} mV", file=sys.stderr)
+            raise ValueError(f"input at {level}%: {error}") from None
+        print(f"input at {level}%: error {1e3 * errors[level]:.4f} mV", file=sys.stderr)
     return {"error_mv": 1e3 * spread(errors)}
 
 

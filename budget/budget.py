@@ -32,15 +32,17 @@ N_UT_MV = 40.0
 A_VT_NFET_MV_UM = 5.0
 A_VT_PFET_MV_UM = 4.0
 
-# input devices, first estimates
-INPUT_NFET_W_UM = 4.0
-INPUT_NFET_L_UM = 2.0
-INPUT_PFET_W_UM = 4.0
-INPUT_PFET_L_UM = 2.0
+# direct input devices of blocks/c_element.spice (XMNI, XMPI)
+INPUT_NFET_W_UM = 10.0
+INPUT_NFET_L_UM = 0.15
+INPUT_PFET_W_UM = 0.42
+INPUT_PFET_L_UM = 0.5
 
 # trip inverters and MUL swing against input level (% of supply)
 SIGMA_TRIP_MV = 10.0
-MUL_SWING_MV = {10: 150.0, 50: 150.0, 90: 75.0}
+# MUL peak to peak of the running core at tt, 150 pF, read off settled follower
+# transients; the trip chain's delay, not t_D alone, sets it
+MUL_SWING_MV = {10: 250.0, 50: 150.0, 90: 224.0}
 MID_LEVEL = 50
 
 # MUL difference left when the equaliser opens, one sigma. First estimate: a tenth
@@ -73,7 +75,8 @@ GBW_MARGIN = 0.5
 C_LOAD_LARGE_F = 150e-12
 C_LOAD_SMALL_F = 15e-12
 R_MAX = 0.8
-I_ON_SS_A = 0.25e-6
+# output pfet at ss with OUT at mid-supply (design/results/tdelay.md); the plan asks 0.25 uA
+I_ON_SS_A = 27e-9
 
 
 @dataclass

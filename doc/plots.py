@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the waveforms of the last `signoff run` (make plots)."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+import measure  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff" / "rotor_follower" / "spec"
+PD = "v(xdut.xota.pd)"
+
+
+def averaged(path, names):
+    data = measure.load_wrdata(path, ["v(out)", PD, *names])
+    t = data["time"]
+    edges = measure.crossings(t, data[PD], 0.5 * max(data[PD]), "rise")
+    t_mid, out = measure.period_average(t, data["v(out)"], edges)
+    return data, t_mid, out
+
+
+def follow_plot(corner):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for level in ("0.1", "0.5", "0.9"):
+        path = RUNS / "level" / f"{corner}_cload_150p_level_{level}" / "level.dat"
+        data, t_mid, out = averaged(path, ["v(src)"])
+        line, = axis.plot(t_mid * 1e6, out, label=f"input at {float(level) * 100:.0f}%")
+        axis.plot(data["time"] * 1e6, data["v(src)"], ":", color=line.get_color())
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("OUT, period average (V)")
+    axis.set_title(f"Follower from mid-supply, 150 pF, {corner}")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / f"follow_{corner}.png", dpi=80)
+
+
+def step_plot(corner):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for cload in ("15p", "150p"):
+        path = RUNS / "step" / f"{corner}_cload_{cload}" / "step.dat"
+        _, t_mid, out = averaged(path, [])
+        axis.plot(t_mid * 1e6, (out - out[0]) * 1e3, label=f"{cload}F")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("OUT change, period average (mV)")
+    axis.set_title(f"10 mV steps up and down at mid-supply, {corner}")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / f"step_{corner}.png", dpi=80)
+
+
+if __name__ == "__main__":
+    try:
+        follow_plot("tt")
+        step_plot("tt")
+    except (ValueError, OSError) as error:
+        print(f"plots: {error} (run signoff first)", file=sys.stderr)
+        sys.exit(1)
