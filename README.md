@@ -29,7 +29,27 @@ Straight arrows are the direct input devices of each C-element and wavy ones the
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/rotor_follower.toml` on a clean clone of this commit (the CI run), all on the schematic (transistors with junction areas and estimated wire loads, no layout yet). tt is 0.5 V and 27 C, ss 0.45 V and 0 C, ff 0.55 V and 70 C. A dash is a run that gave no figure; the reason is in signoff/pending.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| gbw, 150 pF | at least 2 kHz | 11.56 kHz | - | - | open (ss, ff) |
+| overshoot, 15 and 150 pF | at most 15% | 11.51%, 0.23% | - | - | open (ss, ff) |
+| stability, 15 pF at 10% and 90% | at most 15% | 0.45%, 10.59% | - | - | open (ss, ff) |
+| static_error, 15 pF | at most 3 mV | 3.144 mV | - | - | open |
+| offset, 20 samples at tt | within 20 mV | 46.55 mV (mean 3.2, sigma 14.4) | | | open |
+| psrr, 150 pF | at least 34 dB | 45.78 dB | - | - | open (ss, ff) |
+| ripple, 150 pF | at most 2 mV | 0.0215 mV | - | - | open (ss, ff) |
+| power, tt only | at most 300 nW | 35.16 nW (worst of 10, 50, 90%) | | | met |
+| follow_tt, 150 pF | at most 20 mV | 3.181 mV (worst of 10, 50, 90%) | | | met |
+| follow, 150 pF | at most 20 mV | 3.181 mV | - | 52.26 mV at 10% | open |
+| startup, presets 0 and 1 | at most 250 us | 26.76, 28.21 us | - | 2.50, 2.56 us | open (ss) |
+| model_gbw | at most 25% | | | | open (no model yet) |
+| thd (stretch) | at most 1% | | | | not built (model) |
+| static_error_mismatch (own row, 5 samples) | at most 3 mV | 19.3 to 63.3 mV | | | open |
+| psrr_mismatch (own row, 5 samples) | at least 34 dB | 22.7 to 37.7 dB, one sample unsettled | | | open |
+
+At ff the power is 727 to 812 nW (the power row is judged at tt only). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without).
 
 ## Commands
 
