@@ -29,3 +29,26 @@ Overshoot and stability at 15 pF
      - Mid-supply 13% rising and no falling overshoot; 9% at 90% of supply. Kept.
 
 At ss and ff the rows are not met with attempt 5. At ss the loop period is about 150 us (design/results/carried.md), so a 500 us bench holds too few periods to average, and the slope ratio at 10% and 90% of supply is 35 to 100 (design/results/slopes.md). The next lever is the trip chain's delay, which at tt is four to five times t_D and sets the MUL swing.
+
+Offset
+------
+
+Each attempt was judged on the offset bench at tt with 20 mismatch samples (``signoff sim signoff/rotor_follower.toml offset --corner tt``; the first one is the CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Mean plus three sigma
+   * - 1
+     - Direct nfet of the C-element W 10 L 0.15 (as built)
+     - 46.55 mV (mean 3.2 mV, sigma 14.4 mV)
+   * - 2
+     - Direct nfet W 16 L 0.5, five times the gate area
+     - 69.10 mV (sigma 20.9 mV); not kept
+   * - 3
+     - Direct nfet W 24 L 1
+     - four of 20 samples never settled; not kept
+
+doc/notes/05-offset-sensitivity.rst has the gate-shift sensitivities that led to attempts 2 and 3 and why they do not explain the spread.
