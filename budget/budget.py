@@ -75,7 +75,7 @@ GBW_MARGIN = 0.5
 C_LOAD_LARGE_F = 150e-12
 C_LOAD_SMALL_F = 15e-12
 R_MAX = 0.8
-# output pfet at ss with OUT at mid-supply (design/results/tdelay.md); the plan asks 0.25 uA
+# output pfet at ss with OUT at mid-supply (design/results/tdelay.md); the loop budget asks for 0.25 uA
 I_ON_SS_A = 27e-9
 
 

@@ -19,7 +19,6 @@ BLOCKS = ROOT / "blocks"
 DECKS = HERE / "decks"
 RESULTS = HERE / "results"
 
-MODEL_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 MAX_PARALLEL = 2
 NGSPICE_TIMEOUT_S = 1800
 DONE_MARKER = "design deck finished"
@@ -27,7 +26,7 @@ DONE_MARKER = "design deck finished"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import crossings  # noqa: E402
+from measure import crossings, ngspice  # noqa: E402
 
 
 class DesignError(RuntimeError):
@@ -126,13 +125,10 @@ def load_sweep(path, names):
 
 def trip_point(vin, vout, vdd):
     """Input voltage at which the falling transfer curve of an inverting stage crosses VDD/2."""
-    falling = crossings(vin, vout, vdd / 2, "fall")
-    rising = crossings(vin, vout, vdd / 2, "rise")
-    if len(falling) != 1 or len(rising):
-        raise DesignError(
-            f"transfer curve crosses VDD/2 {len(falling)} times falling and {len(rising)} rising, expected one fall"
-        )
-    return float(falling[0])
+    try:
+        return ngspice.trip_point(vin, vout, vdd)
+    except ValueError as error:
+        raise DesignError(str(error)) from None
 
 
 def wire_loads(text):
@@ -208,37 +204,18 @@ def write_result(name, text, extra=None):
 # ngspice
 
 def model_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DesignError("PDK_ROOT is not set; it must point at the folder that holds sky130A")
-    library = pathlib.Path(root) / MODEL_LIBRARY
-    if not library.is_file():
-        raise DesignError(f"model library {library} not found (PDK_ROOT={root})")
-    if shutil.which("ngspice") is None:
-        raise DesignError("ngspice is not on PATH")
-    return library
+    try:
+        return ngspice.model_library()
+    except ValueError as error:
+        raise DesignError(str(error)) from None
 
 
 def check_log(log_text, deck_name):
     """Raise on any sign in the ngspice log that the run went wrong."""
-    fatal = (
-        r"could not find a valid modelname",
-        r"timestep too small",
-        r"no such vector",
-        r"can't find",
-        r"cannot open",
-        r"not found",
-        r"\bfatal\b",
-        r"aborted",
-        r"\berror\b",
-        r"\bfailed\b",
-    )
-    for pattern in fatal:
-        for line in log_text.splitlines():
-            if re.search(pattern, line, re.IGNORECASE):
-                raise DesignError(f"{deck_name}: ngspice reported: {line.strip()}")
-    if DONE_MARKER not in log_text:
-        raise DesignError(f"{deck_name}: ngspice stopped before the end of the deck")
+    try:
+        ngspice.check_log(log_text, deck_name, DONE_MARKER)
+    except ValueError as error:
+        raise DesignError(str(error)) from None
 
 
 @dataclasses.dataclass

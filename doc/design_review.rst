@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and hand calculation, and fixed where a failing case could be shown. A second reading of the plan against the specification added C1 to C3. Each finding keeps the test or run that covers it. "At the corners, not yet run" marks a run that exists but whose corner figures come later.
+The architecture was reviewed before any circuit was drawn, by reading and hand calculation, and changed wherever a failing case could be shown. A second reading of the architecture against the specification added C1 to C3. Each finding keeps the test or run that covers it. "At the corners, not yet run" marks a run that exists but whose corner figures come later.
 
 .. list-table::
    :header-rows: 1

@@ -255,3 +255,33 @@ def test_figure_line():
     for bad in (None, float("nan"), float("inf"), -float("inf"), "3.2"):
         with pytest.raises(ValueError):
             measure.figure_line("step.gbw_khz", bad)
+
+
+# ngspice run checks
+
+def test_trip_point_of_a_falling_transfer_curve():
+    from measure import ngspice
+    vin = np.linspace(0.0, 0.5, 11)
+    vout = np.clip(0.5 - 5.0 * (vin - 0.2), 0.0, 0.5)
+    assert ngspice.trip_point(vin, vout, 0.5) == pytest.approx(0.25, abs=1e-12)
+    with pytest.raises(ValueError, match="expected one fall"):
+        ngspice.trip_point(vin, 0.5 - vout, 0.5)
+
+
+def test_check_log_needs_the_end_marker_and_no_error():
+    from measure import ngspice
+    ngspice.check_log("No. of Data Rows : 21\nrun done\n", "deck", "run done")
+    with pytest.raises(ValueError, match="before the end"):
+        ngspice.check_log("No. of Data Rows : 21\n", "deck", "run done")
+    with pytest.raises(ValueError, match="could not find"):
+        ngspice.check_log("could not find a valid modelname\nrun done\n", "deck", "run done")
+
+
+def test_model_library_of_a_missing_kit_fails(monkeypatch, tmp_path):
+    from measure import ngspice
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ValueError, match="not found"):
+        ngspice.model_library()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(ValueError, match="not set"):
+        ngspice.model_library()
