@@ -3,12 +3,12 @@
 PYTHON ?= python3
 COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
 
-.PHONY: all slopes carried tdelay
+.PHONY: all slopes carried tdelay kickback pulse_loss
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
 
-all: tdelay slopes carried
+all: tdelay slopes carried kickback pulse_loss
 
 tdelay:
 	$(PYTHON) tdelay.py
@@ -22,3 +22,10 @@ results/tdelay.csv: tdelay.py decks/tdelay.sp $(COMMON)
 
 carried:
 	$(PYTHON) carried.py
+
+kickback:
+	$(PYTHON) kickback.py
+
+# the dead zone takes t_D from the tdelay CSV
+pulse_loss: results/tdelay.csv
+	$(PYTHON) pulse_loss.py

@@ -27,6 +27,9 @@ Overshoot and stability at 15 pF
    * - 5
      - Attempt 3 with the output nfet cut to W 2.5, matched to the pfet at mid-supply
      - Mid-supply 13% rising and no falling overshoot; 9% at 90% of supply. Kept.
+   * - 6
+     - Attempt 5 with a faster trip chain (first stage pfet L 0.5, nfet W 16) to shorten the ss period
+     - gbw 14.7 kHz and 13.4% at mid-supply, but the follower at 90% of supply and 15 pF never settled (step bench through ``signoff sim``, tt). Not kept.
 
 At ss and ff the rows are not met with attempt 5. At ss the loop period is about 150 us (design/results/carried.md), so a 500 us bench holds too few periods to average, and the slope ratio at 10% and 90% of supply is 35 to 100 (design/results/slopes.md). The next lever is the trip chain's delay, which at tt is four to five times t_D and sets the MUL swing.
 

@@ -36,12 +36,12 @@ The architecture was reviewed before any circuit was drawn, by reading and hand 
      - A ramp set by the mid-supply current grows 300 times faster from ss to ff while gate edges grow 100 times, so the dead zone reaches 2 to 3 mV at ff.
      - high
      - t_D from a full-drive device sets the ramp.
-     - ``make -C design tdelay``; static_error row at ff. Decoder pulse-loss run at the corners, not yet run
+     - ``make -C design tdelay`` and ``make -C design pulse_loss`` (design/results/pulse_loss.md: 26 to 44 ns of lost pulse at tt, a 10 to 18 mV dead zone on the loop model, budget missed at every corner); static_error row
    * - R6
      - The kickback rule allowed 0.27 fF on INP, less than one minimum device, while offset needs wide nfets.
      - medium
      - Rule replaced by its result: the DC output shift between a 100 kohm and a 0 ohm source stays below 0.3 mV.
-     - Kickback design run at the corners, not yet run (listed in signoff/pending)
+     - ``make -C design kickback`` (design/results/kickback.md: shift at most 0.12 mV, at ff; at tt and ss the output rests inside the dead zone, so the run shows little there)
    * - R7
      - An offset sigma of 5.5 mV fails the 20-sample mean plus three sigma row on 40% of seeds, and trip-inverter mismatch was left out.
      - medium

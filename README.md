@@ -49,7 +49,7 @@ Figures from `signoff run signoff/rotor_follower.toml` on a clean clone of this 
 | static_error_mismatch (own row, 5 samples) | at most 3 mV | 19.3 to 63.3 mV | | | open |
 | psrr_mismatch (own row, 5 samples) | at least 34 dB | 22.7 to 37.7 dB, one sample unsettled | | | open |
 
-At ff the power is 727 to 812 nW (the power row is judged at tt only). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without).
+At ff the power is 727 to 812 nW (the power row is judged at tt only). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.12 mV (at ff).
 
 ## Commands
 
@@ -63,7 +63,7 @@ Run the tests (this is what .ci/run calls after installing numpy, scipy, matplot
 
     make test
 
-`make test` runs pytest, prints signoff/pending and then runs `signoff run` on every configuration in signoff/. Other targets: `make tables` (gm/ID and delay tables in sizing/tables/), `make design` (the design runs in design/results/), `make budget` (the error and power budget).
+`make test` runs pytest, prints signoff/pending and then runs `signoff run` on every configuration in signoff/. Other targets: `make tables` (gm/ID and inverter delay tables in sizing/tables/, and the t_D element's delay in design/results/tdelay.md), `make design` (all design runs, results in design/results/), `make budget` (the error and power budget) and `make plots` (the datasheet plots, after a signoff run).
 
 ## Notes for integration
 
