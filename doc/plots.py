@@ -26,6 +26,16 @@ def averaged(path, names):
     return data, t_mid, out
 
 
+def finish(figure, axis, ylabel, title, name):
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=80)
+
+
 def follow_plot(corner):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for level in ("0.1", "0.5", "0.9"):
@@ -33,13 +43,7 @@ def follow_plot(corner):
         data, t_mid, out = averaged(path, ["v(src)"])
         line, = axis.plot(t_mid * 1e6, out, label=f"input at {float(level) * 100:.0f}%")
         axis.plot(data["time"] * 1e6, data["v(src)"], ":", color=line.get_color())
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("OUT, period average (V)")
-    axis.set_title(f"Follower from mid-supply, 150 pF, {corner}")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / f"follow_{corner}.png", dpi=80)
+    finish(figure, axis, "OUT, period average (V)", f"Follower from mid-supply, 150 pF, {corner}", f"follow_{corner}.png")
 
 
 def step_plot(corner):
@@ -48,13 +52,8 @@ def step_plot(corner):
         path = RUNS / "step" / f"{corner}_cload_{cload}" / "step.dat"
         _, t_mid, out = averaged(path, [])
         axis.plot(t_mid * 1e6, (out - out[0]) * 1e3, label=f"{cload}F")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("OUT change, period average (mV)")
-    axis.set_title(f"10 mV steps up and down at mid-supply, {corner}")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / f"step_{corner}.png", dpi=80)
+    finish(figure, axis, "OUT change, period average (mV)", f"10 mV steps up and down at mid-supply, {corner}",
+           f"step_{corner}.png")
 
 
 if __name__ == "__main__":

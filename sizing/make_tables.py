@@ -6,7 +6,6 @@ import concurrent.futures
 import dataclasses
 import os
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
@@ -19,6 +18,7 @@ ROOT = HERE.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import measure  # noqa: E402
 from measure import ngspice  # noqa: E402
 
 TABLE_DIR = HERE / "tables"
@@ -146,16 +146,6 @@ def read_wrdata(path, names):
 
 # waveform measures
 
-def crossings(time, value, level, rising):
-    """Times at which value crosses level in the given direction, linearly interpolated."""
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def inverter_delays(time, vin, vout, vdd, start):
     """Fall and rise 50% delays, named by the output edge, of the first input pulse after start."""
     level = vdd / 2
@@ -168,11 +158,11 @@ def inverter_delays(time, vin, vout, vdd, start):
 
     # Pair edges by order rather than by time, because an inverter whose trip point is far from
     # VDD/2 can cross 50% at its output before its input does.
-    in_rise = first(crossings(time, vin, level, True), start, "rising input edge")
-    out_fall = first(crossings(time, vout, level, False), start, "falling output edge")
-    in_fall = first(crossings(time, vin, level, False), in_rise, "falling input edge")
-    out_rise = first(crossings(time, vout, level, True), out_fall, "rising output edge")
-    next_rise = crossings(time, vin, level, True)
+    in_rise = first(measure.crossings(time, vin, level, "rise"), start, "rising input edge")
+    out_fall = first(measure.crossings(time, vout, level, "fall"), start, "falling output edge")
+    in_fall = first(measure.crossings(time, vin, level, "fall"), in_rise, "falling input edge")
+    out_rise = first(measure.crossings(time, vout, level, "rise"), out_fall, "rising output edge")
+    next_rise = measure.crossings(time, vin, level, "rise")
     next_rise = next_rise[next_rise > in_fall]
     if out_fall > in_fall or (len(next_rise) and out_rise > next_rise[0]):
         raise SizingError("output edges do not follow the input pulse")
@@ -188,10 +178,10 @@ def inverter_delays(time, vin, vout, vdd, start):
 
 def trip_point(vin, vout, vdd):
     """Input voltage at which a falling transfer curve crosses VDD/2."""
-    found = crossings(vin, vout, vdd / 2, False)
-    if len(found) != 1 or crossings(vin, vout, vdd / 2, True).size:
-        raise SizingError(f"transfer curve crosses VDD/2 {len(found)} times, expected once falling")
-    return float(found[0])
+    try:
+        return ngspice.trip_point(vin, vout, vdd)
+    except ValueError as error:
+        raise SizingError(str(error)) from None
 
 
 # deck
