@@ -2,7 +2,7 @@
 
 from .edges import crossings, peak_to_peak, period_average, whole_periods, window_mean
 from .figures import figure_line, worst, worst_by
-from .step import gbw_from_rise, overshoot_pct, rise_time, settling_time
+from .step import gbw_from_rise, overshoot_pct, rise_time, settling_time, window_shortfall
 from .waveform import load_wrdata
 
 __all__ = [
@@ -17,6 +17,7 @@ __all__ = [
     "settling_time",
     "whole_periods",
     "window_mean",
+    "window_shortfall",
     "worst",
     "worst_by",
 ]

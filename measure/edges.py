@@ -40,18 +40,21 @@ def period_average(t, y, edges):
     return 0.5 * (edges[:-1] + edges[1:]), mean
 
 
-def whole_periods(t, v, level, t_start=None, t_stop=None):
-    """Rising crossings of the clock v inside the window, bounding whole periods; at least two."""
+def whole_periods(t, v, level, t_start=None, t_stop=None, least=1):
+    """Rising crossings of the clock v inside the window, bounding at least `least` whole periods."""
     t, v = check_trace(t, v)
     low = t[0] if t_start is None else t_start
     high = t[-1] if t_stop is None else t_stop
     low, high = check_window(t, low, high)
+    if int(least) != least or least < 1:
+        raise ValueError(f"least must be a whole number of periods, at least 1, got {least!r}")
 
     edges = crossings(t, v, level, "rise")
     edges = edges[(edges >= low) & (edges <= high)]
-    if len(edges) < 2:
+    if len(edges) < least + 1:
         raise ValueError(
-            f"{len(edges)} rising crossings of {level:.6g} between {low:.6g} and {high:.6g} s, need at least 2"
+            f"{max(len(edges) - 1, 0)} whole periods ({len(edges)} rising crossings of {level:.6g}) "
+            f"between {low:.6g} and {high:.6g} s, need at least {int(least)}"
         )
     return edges
 

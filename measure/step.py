@@ -1,5 +1,7 @@
 """Step response figures: rise time, overshoot and settling."""
 
+import math
+
 import numpy as np
 
 from .edges import crossings
@@ -81,3 +83,18 @@ def gbw_from_rise(rise_time_s):
     if rise_time_s <= 0:
         raise ValueError(f"rise time must be positive, got {rise_time_s:.6g} s")
     return 0.35 / rise_time_s
+
+
+def window_shortfall(drift, half_spacing, tau):
+    """How far a single pole with time constant tau still has to go from the mean of a window.
+
+    drift is the difference between the means of the window's two halves, whose
+    centres lie half_spacing apart. For y = Y - R exp(-t / tau) the shortfall is
+    drift / (2 tanh(half_spacing / (2 tau))).
+    """
+    drift = check_finite(drift, "drift")
+    half_spacing = check_finite(half_spacing, "half_spacing")
+    tau = check_finite(tau, "tau")
+    if half_spacing <= 0 or tau <= 0:
+        raise ValueError(f"half_spacing and tau must be positive, got {half_spacing:.6g} and {tau:.6g} s")
+    return drift / (2 * math.tanh(half_spacing / (2 * tau)))

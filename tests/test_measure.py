@@ -141,10 +141,24 @@ def test_whole_periods():
     assert np.allclose(edges, np.arange(4) * 1e-6 + 0.005e-6)
     inside = measure.whole_periods(t, pd, 0.25, t_start=0.5e-6, t_stop=3.5e-6)
     assert np.allclose(inside, np.array([1, 2, 3]) * 1e-6 + 0.005e-6)
-    with pytest.raises(ValueError, match="need at least 2"):
+    with pytest.raises(ValueError, match="need at least 1"):
         measure.whole_periods(t, pd, 0.25, t_start=0.5e-6, t_stop=1.5e-6)
-    with pytest.raises(ValueError, match="need at least 2"):
+    with pytest.raises(ValueError, match="need at least 1"):
         measure.whole_periods(t, pd, 0.9)
+
+
+def test_whole_periods_counts_periods_not_edges():
+    t, pd = trapezoid_clock(periods=12)
+    assert len(measure.whole_periods(t, pd, 0.25, least=11)) == 12
+    with pytest.raises(ValueError, match="11 whole periods .* need at least 12"):
+        measure.whole_periods(t, pd, 0.25, least=12)
+    # ten periods in a window that holds eleven edges, nine in one a little shorter
+    assert len(measure.whole_periods(t, pd, 0.25, 0.0, 10.01e-6, least=10)) == 11
+    with pytest.raises(ValueError, match="9 whole periods"):
+        measure.whole_periods(t, pd, 0.25, 0.0, 9.99e-6, least=10)
+    for bad in (0, 2.5, -1):
+        with pytest.raises(ValueError, match="least"):
+            measure.whole_periods(t, pd, 0.25, least=bad)
 
 
 def test_window_mean_and_peak_to_peak():
@@ -220,6 +234,26 @@ def test_settling_not_settled():
     t = np.arange(4.0)
     with pytest.raises(ValueError, match="not settled"):
         measure.settling_time(t, np.array([0.0, 1.0, 1.0, 1.2]), 1.0, 0.05, 0.0)
+
+
+@pytest.mark.parametrize("tau", [20e-6, 80e-6, 300e-6])
+def test_window_shortfall_of_a_single_pole(tau):
+    # halves of 35 us after three time constants, means taken exactly
+    t = np.linspace(0.0, 500e-6, 50001)
+    y = 1.0 - np.exp(-t / tau)
+    start, middle, stop = 430e-6, 465e-6, 500e-6
+    first = measure.window_mean(t, y, start, middle)
+    second = measure.window_mean(t, y, middle, stop)
+    whole = measure.window_mean(t, y, start, stop)
+    assert measure.window_shortfall(second - first, 35e-6, tau) == pytest.approx(1.0 - whole, rel=1e-6)
+    assert measure.window_shortfall(first - second, 35e-6, tau) == pytest.approx(whole - 1.0, rel=1e-6)
+
+
+def test_window_shortfall_errors():
+    assert measure.window_shortfall(0.0, 35e-6, 80e-6) == 0.0
+    for bad in ((1e-4, 0.0, 80e-6), (1e-4, 35e-6, -80e-6), (float("nan"), 35e-6, 80e-6)):
+        with pytest.raises(ValueError):
+            measure.window_shortfall(*bad)
 
 
 def test_gbw_from_rise():
