@@ -9,6 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import measure  # noqa: E402
 
+# An averaging window holds ten whole periods of the slowest loop (6 us at ss)
+# and one spare, so a window that starts just after an edge still counts ten.
+WINDOW = 70e-6
+MIN_PERIODS = 10
+
+# three time constants of a 2 kHz loop
+SETTLE = 240e-6
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -31,27 +39,31 @@ def supply_level(data, name="v(vdd)"):
     return level
 
 
-def periods_in(t, clock, level, t_start, t_stop):
-    """Rising clock edges inside the window; raises if it holds no whole period."""
-    return measure.whole_periods(t, clock, level, t_start, t_stop)
+def periods_in(t, clock, level, t_start, t_stop, least=1):
+    """Rising clock edges inside the window; raises unless they bound at least `least` whole periods."""
+    return measure.whole_periods(t, clock, level, t_start, t_stop, least)
 
 
-def settled_mean(t, y, clock, level, t_stop, length, tolerance):
-    """Mean of y over the whole clock periods of the last window before t_stop.
+def settled_mean(t, y, clock, level, t_stop, tolerance, length=WINDOW):
+    """Mean of y over the whole clock periods of the window of the given length that ends at t_stop.
 
-    The window before it must give the same mean within tolerance, or the signal
-    is still moving and a ValueError is raised.
+    The window must hold MIN_PERIODS whole periods, and the means of its first and
+    second halves (split at a clock edge) must agree within tolerance, or the signal
+    is still moving and a ValueError is raised. Returns the mean, the window's first
+    and last edge, and the difference between the halves.
     """
-    last_edges = periods_in(t, clock, level, t_stop - length, t_stop)
-    last = measure.window_mean(t, y, last_edges[0], last_edges[-1])
-    previous_edges = periods_in(t, clock, level, t_stop - 2 * length, last_edges[0])
-    previous = measure.window_mean(t, y, previous_edges[0], previous_edges[-1])
-    if abs(last - previous) > tolerance:
+    if not tolerance > 0:
+        raise ValueError(f"a settled mean needs a positive tolerance, got {tolerance!r}")
+    edges = periods_in(t, clock, level, t_stop - length, t_stop, MIN_PERIODS)
+    middle = edges[(len(edges) - 1) // 2]
+    first = measure.window_mean(t, y, edges[0], middle)
+    second = measure.window_mean(t, y, middle, edges[-1])
+    if abs(second - first) > tolerance:
         raise ValueError(
-            f"not settled: mean {previous:.6g} then {last:.6g} over consecutive {length * 1e6:.4g} us windows "
+            f"not settled: mean {first:.6g} then {second:.6g} over the two halves of the {length * 1e6:.4g} us window "
             f"before {t_stop * 1e6:.4g} us (tolerance {tolerance:.3g})"
         )
-    return last, (last_edges[0], last_edges[-1]), abs(last - previous)
+    return measure.window_mean(t, y, edges[0], edges[-1]), (float(edges[0]), float(edges[-1])), abs(second - first)
 
 
 def lowest(values):

@@ -1,12 +1,19 @@
 * offset of the follower at mid-supply
 .include ../blocks/rotor_follower.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.5 cload=150p level=0.5
 
-* supply and enable
+* supply
 vdd vdd 0 {vdd}
-venable ramp 0 pwl(0 0 1u 0 2u 1)
-ben en 0 v=v(vdd)*v(ramp)
 
+* EN from the kit's strongest inverter
+* The hd cells pull up through pfet_01v8_hvt, so at ss even clkinv_16 takes tens of
+* microseconds to raise EN, and an inv_1 would not raise it within the run.
+venable enable_source 0 pwl(0 {vdd} 1u {vdd} 2u 0)
+renable enable_source enable_in 10k
+xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__clkinv_16
+
+* 130 us for EN and settling at ss, then the 70 us window
 vin src 0 {level*vdd}
 rin src inp 100k
 cl out 0 {cload}
@@ -16,7 +23,7 @@ xdut vdd 0 en inp out rotor_follower
 .save v(out) v(src) v(xdut.xota.pd) v(vdd)
 .control
 set num_threads=1
-tran 10n 150u 0 10n
+tran 10n 200u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata offset.dat v(out) v(src) v(xdut.xota.pd) v(vdd)

@@ -5,7 +5,6 @@ import sys
 
 import common
 
-WINDOW = 40e-6
 TOLERANCE = 0.5e-3
 
 
@@ -14,9 +13,9 @@ def figures():
     t = data["time"]
     threshold = 0.5 * common.supply_level(data)
     offset, _, drift = common.settled_mean(
-        t, data["v(out)"] - data["v(src)"], data["v(xdut.xota.pd)"], threshold, t[-1], WINDOW, TOLERANCE
+        t, data["v(out)"] - data["v(src)"], data["v(xdut.xota.pd)"], threshold, t[-1], TOLERANCE
     )
-    print(f"drift between the last two windows {1e3 * drift:.3g} mV", file=sys.stderr)
+    print(f"drift between the halves of the window {1e3 * drift:.3g} mV", file=sys.stderr)
     return {"offset_mv": 1e3 * offset}
 
 

@@ -6,9 +6,15 @@
 * shared supply behind 10 ohm
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
-venable ramp 0 pwl(0 0 1u 0 2u 1)
-ben en 0 v=v(vdd)*v(ramp)
 
+* EN from the kit's strongest inverter
+* The hd cells pull up through pfet_01v8_hvt, so at ss even clkinv_16 takes tens of
+* microseconds to raise EN, and an inv_1 would not raise it within the run.
+venable enable_source 0 pwl(0 {vdd} 1u {vdd} 2u 0)
+renable enable_source enable_in 10k
+xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__clkinv_16
+
+* 230 us for EN and settling at ss, then the 70 us window
 vin src 0 {level*vdd}
 rin src inp 100k
 cl out 0 {cload}
@@ -16,7 +22,11 @@ xdut vdd 0 en inp out rotor_follower
 .ic v(out)={level*vdd}
 
 * aggressor: 100 kHz into eight inv_4
-vtoggle a0 0 pulse(0 {vdd} 20u 1n 1n 4.999u 10u)
+* No hd chain toggles at ss. Their pfet_01v8_hvt carries about 8 pA/um at 0.45 V and
+* 0 C, so one inv_1 takes about 74 us to raise the next, and the post script's toggle
+* check fails there.
+vtoggle toggle 0 pulse(0 {vdd} 20u 10n 10n 4.99u 10u)
+rtoggle toggle a0 1k
 xinv1 a0 0 0 vdd vdd a1 sky130_fd_sc_hd__inv_4
 xinv2 a1 0 0 vdd vdd a2 sky130_fd_sc_hd__inv_4
 xinv3 a2 0 0 vdd vdd a3 sky130_fd_sc_hd__inv_4
@@ -29,7 +39,7 @@ xinv8 a7 0 0 vdd vdd a8 sky130_fd_sc_hd__inv_4
 .save v(out) v(xdut.xota.pd) v(vdd) v(a8)
 .control
 set num_threads=1
-tran 10n 150u 0 10n
+tran 10n 300u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(out) v(xdut.xota.pd) v(vdd) v(a8)

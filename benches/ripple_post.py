@@ -6,7 +6,6 @@ import sys
 import common
 from common import measure
 
-WINDOW = 40e-6
 TOLERANCE = 0.5e-3
 TOGGLE_HZ = 100e3
 
@@ -31,10 +30,10 @@ def figures():
     data = common.load("ripple.dat", ["v(out)", "v(xdut.xota.pd)", "v(vdd)", "v(a8)"])
     t, out = data["time"], data["v(out)"]
     threshold = 0.5 * common.supply_level(data)
-    t_start = float(t[-1]) - WINDOW
+    t_start = float(t[-1]) - common.WINDOW
 
     check_toggles(t, data["v(a8)"], threshold, t_start, float(t[-1]))
-    common.settled_mean(t, out, data["v(xdut.xota.pd)"], threshold, t[-1], WINDOW, TOLERANCE)
+    common.settled_mean(t, out, data["v(xdut.xota.pd)"], threshold, t[-1], TOLERANCE)
     ripple = measure.peak_to_peak(t, out, t_start, float(t[-1]))
     print(f"peak-to-peak over {1e6 * t_start:.4g} to {1e6 * t[-1]:.4g} us", file=sys.stderr)
     return {"ripple_mv": 1e3 * ripple}

@@ -1,10 +1,15 @@
 * start-up of the follower from inner nodes preset to a rail
 .include ../blocks/rotor_follower.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.5 cload=150p level=0.5 preset=0
 
-* enable is high from the start, so it can't overwrite the presets
+* supply
 vdd vdd 0 {vdd}
-ben en 0 v=v(vdd)
+
+* EN from the kit's strongest inverter, high from the start so it can't overwrite the presets
+venable enable_source 0 0
+renable enable_source enable_in 10k
+xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__clkinv_16
 
 vin src 0 {level*vdd}
 rin src inp 100k
@@ -35,10 +40,11 @@ xdut vdd 0 en inp out rotor_follower
 .ic v(xdut.xota.xdec.u2)={preset*vdd} v(xdut.xota.xdec.d1)={preset*vdd}
 .ic v(xdut.xota.xdec.d2)={preset*vdd}
 
+* 280 us to show a start within 250 us, then the 70 us window for the final output
 .save v(out) v(xdut.xota.pd) v(vdd)
 .control
 set num_threads=1
-tran 10n 300u 0 10n
+tran 10n 350u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(out) v(xdut.xota.pd) v(vdd)

@@ -7,7 +7,7 @@ import common
 from common import measure
 
 LSB = 0.5 / 128
-WINDOW_SHARE = 0.2
+TOLERANCE = 0.25 * LSB
 PRESET_TOLERANCE = 1e-3
 INSTANCE = "xdut."
 
@@ -23,10 +23,19 @@ def check_presets(nodes, value):
     return len(inner)
 
 
-def start_time(tenth_edge, t_mid, mean, final):
-    """The later of the tenth clock edge and the time the averaged output stays within 1 LSB of final."""
+def start_time(tenth_edge, t_mid, mean, final, t_window):
+    """The later of the tenth clock edge and the time the averaged output stays within 1 LSB of final.
+
+    Both must come before the window that gives the final value starts.
+    """
     settle = measure.settling_time(t_mid, mean, final, LSB, float(t_mid[0]))
-    return max(tenth_edge, float(t_mid[0]) + settle)
+    start = max(tenth_edge, float(t_mid[0]) + settle)
+    if start > t_window:
+        raise ValueError(
+            f"the follower starts at {1e6 * start:.4g} us, inside the window from {1e6 * t_window:.4g} us "
+            "that gives its final output"
+        )
+    return start
 
 
 def figures():
@@ -47,9 +56,8 @@ def figures():
     if len(edges) < 10:
         raise ValueError(f"only {len(edges)} rising clock edges, need ten")
     t_mid, mean = measure.period_average(t, out, edges)
-    final_edges = common.periods_in(t, clock, threshold, t[-1] - WINDOW_SHARE * (t[-1] - t[0]), t[-1])
-    final = measure.window_mean(t, out, final_edges[0], final_edges[-1])
-    start = start_time(float(edges[9]), t_mid, mean, final)
+    final, (t_window, _), _ = common.settled_mean(t, out, clock, threshold, t[-1], TOLERANCE)
+    start = start_time(float(edges[9]), t_mid, mean, final, t_window)
     print(f"{checked} inner nodes preset to {preset:.3g} V, final output {1e3 * final:.4f} mV", file=sys.stderr)
     return {"start_us": 1e6 * start, "periods": len(edges) - 1}
 

@@ -1,11 +1,19 @@
 * supply rejection of the follower, 20 mV supply step
 .include ../blocks/rotor_follower.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.5 cload=150p level=0.5
 
-* supply steps by +20 mV at 200 us, enable follows it
-vdd vdd 0 pwl(0 {vdd} 200u {vdd} 201u {vdd+0.02})
-venable ramp 0 pwl(0 0 1u 0 2u 1)
-ben en 0 v=v(vdd)*v(ramp)
+* supply steps by +20 mV at 188 us
+* The step leaves 241 us to settle before the last 70 us window, three time constants
+* of a 2 kHz loop.
+vdd vdd 0 pwl(0 {vdd} 188u {vdd} 189u {vdd+0.02})
+
+* EN from the kit's strongest inverter, so it follows the supply step
+* The hd cells pull up through pfet_01v8_hvt, so at ss even clkinv_16 takes tens of
+* microseconds to raise EN, and an inv_1 would not raise it within the run.
+venable enable_source 0 pwl(0 {vdd} 1u {vdd} 2u 0)
+renable enable_source enable_in 10k
+xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__clkinv_16
 
 * input held at the nominal mid-supply
 vin src 0 {level*vdd}

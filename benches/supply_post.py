@@ -8,7 +8,6 @@ import common
 from common import measure
 
 STEP = 20e-3
-WINDOW = 40e-6
 TOLERANCE = 0.05e-3
 RESOLUTION = 3.0
 
@@ -31,6 +30,13 @@ def rejection_db(shift, noise):
     return 20 * math.log10(STEP / bound)
 
 
+def drift_between(drift, window_before, window_after):
+    """A window's drift, which is between its halves, scaled to the time between the two windows."""
+    spacing = 0.25 * (window_before[1] - window_before[0] + window_after[1] - window_after[0])
+    separation = 0.5 * (sum(window_after) - sum(window_before))
+    return drift * separation / spacing
+
+
 def figures():
     data = common.load("supply.dat", ["v(out)", "v(xdut.xota.pd)", "v(vdd)"])
     t, out, clock = data["time"], data["v(out)"], data["v(xdut.xota.pd)"]
@@ -38,23 +44,27 @@ def figures():
     threshold = 0.5 * nominal
 
     try:
-        before, window_before, drift_before = common.settled_mean(t, out, clock, threshold, t_step, WINDOW, TOLERANCE)
+        before, window_before, drift_before = common.settled_mean(t, out, clock, threshold, t_step, TOLERANCE)
     except ValueError as error:
         raise ValueError(f"before the supply step: {error}") from None
     try:
-        after, window_after, drift_after = common.settled_mean(t, out, clock, threshold, t[-1], WINDOW, TOLERANCE)
+        after, window_after, drift_after = common.settled_mean(t, out, clock, threshold, t[-1], TOLERANCE)
     except ValueError as error:
         raise ValueError(f"after the supply step: {error}") from None
+    if window_after[0] - t_step < common.SETTLE:
+        raise ValueError(
+            f"the window after the supply step starts {1e6 * (window_after[0] - t_step):.4g} us after it, "
+            f"need {1e6 * common.SETTLE:.4g} us"
+        )
 
     # A slow drift between the two windows is not the supply's doing, and it can be as
     # large as the shift itself, so the figure takes the shift plus three times the
     # drift scaled to the time between the windows. It can read low, never high.
     shift = after - before
-    separation = 0.5 * (sum(window_after) - sum(window_before))
-    noise = max(drift_before, drift_after) * separation / WINDOW
+    noise = drift_between(max(drift_before, drift_after), window_before, window_after)
     print(
         f"output {1e3 * before:.4f} mV before, {1e3 * after:.4f} mV after, "
-        f"drift {1e3 * drift_before:.3g} and {1e3 * drift_after:.3g} mV a window, {1e3 * noise:.3g} mV between them",
+        f"drift {1e3 * drift_before:.3g} and {1e3 * drift_after:.3g} mV a half window, {1e3 * noise:.3g} mV between them",
         file=sys.stderr,
     )
     return {"psrr_db": rejection_db(shift, noise)}
