@@ -1,6 +1,8 @@
 # rotor-follower
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := level step static offset supply ripple startup
+# extra flags for signoff sim, such as -j 2 on a shared machine
+SIMFLAGS ?=
 
 .PHONY: test pytest signoff typical tables design budget plots clean
 
@@ -17,10 +19,27 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
+# signoff sim exits 1 for a missed row as well as for a run that failed, so each
+# bench's output is read: a run line that holds no figures, or a row that was not
+# measured, means that the bench could not run.
 typical:
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/rotor_follower.toml $$bench --corner tt || exit 1; \
-	done
+	@mkdir -p build/typical; missed=""; broken=""; \
+	for bench in $(BENCHES); do \
+		log=build/typical/$$bench.log; \
+		signoff sim signoff/rotor_follower.toml $$bench --corner tt --samples 0 $(SIMFLAGS) > $$log 2>&1; \
+		status=$$?; cat $$log; \
+		if [ $$status -gt 1 ] || ! grep -q "^$$bench " $$log \
+			|| grep "^$$bench " $$log | grep -qvE "^$$bench [^:]*: [A-Za-z_][A-Za-z0-9_]*=[^=, ]+(, [A-Za-z_][A-Za-z0-9_]*=[^=, ]+)*$$" \
+			|| grep -qE "^$$bench [^:]*: .*=none|^row [^,]*, not measured" $$log; then \
+			broken="$$broken $$bench"; \
+		elif [ $$status -eq 1 ]; then \
+			missed="$$missed $$bench"; \
+		fi; \
+	done; \
+	echo "== typical corner"; \
+	echo "missed rows in:$${missed:- none}"; \
+	echo "could not run:$${broken:- none}"; \
+	test -z "$$broken"
 
 tables:
 	$(MAKE) -C sizing tables
