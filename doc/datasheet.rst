@@ -51,7 +51,7 @@ The follower started at mid-supply with its input at 10%, 50% and 90% of supply,
 
 .. image:: step_tt.png
 
-10 mV steps up at 100 us and down at 300 us at mid-supply, tt, 15 pF and 150 pF (step bench of the signoff run). At 150 pF the output stops about 1 mV short of each step, which is the dead zone of the decoder at tt.
+10 mV steps at 188 us at mid-supply, tt, 15 pF and 150 pF (step bench of the signoff run). The bench runs the rising step and the falling step as two transients of the same part, each starting with the hold node at the input. At 150 pF the output stops about 1 mV short of each step, which is the dead zone of the decoder at tt.
 
 Noise
 -----

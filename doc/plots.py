@@ -49,9 +49,10 @@ def follow_plot(corner):
 def step_plot(corner):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for cload in ("15p", "150p"):
-        path = RUNS / "step" / f"{corner}_cload_{cload}" / "step.dat"
-        _, t_mid, out = averaged(path, [])
-        axis.plot(t_mid * 1e6, (out - out[0]) * 1e3, label=f"{cload}F")
+        for direction, style in (("rise", "-"), ("fall", "--")):
+            path = RUNS / "step" / f"{corner}_cload_{cload}" / f"step_{direction}.dat"
+            _, t_mid, out = averaged(path, [])
+            axis.plot(t_mid * 1e6, (out - out[0]) * 1e3, style, label=f"{cload}F, {direction}")
     finish(figure, axis, "OUT change, period average (mV)", f"10 mV steps up and down at mid-supply, {corner}",
            f"step_{corner}.png")
 
