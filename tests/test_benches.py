@@ -218,6 +218,11 @@ def test_settled_mean_drift_is_between_the_halves():
     with pytest.raises(ValueError, match="not settled"):
         common.settled_mean(t, slope * t, clock, 0.25, t[-1], 30e-6)
 
+    # a unit step at 50 us (smeared over one sample): the first half holds it for 10.3 of its
+    # 30 us, the second throughout
+    _, _, drift = common.settled_mean(t, np.where(t < 50e-6, 0.0, 1.0), clock, 0.25, t[-1], 1.0)
+    assert drift == pytest.approx(1 - 10.3 / 30, abs=5e-3)
+
 
 def test_settled_mean_rejects_a_ramp():
     t = clocked_time(100e-6, SS_PERIOD)
@@ -334,6 +339,20 @@ def supply_record(path, shift, t_step=STEP_AT, tau=20e-6, before=0.0):
 def test_supply_rejection_of_a_known_shift(tmp_path, shift):
     supply_record(tmp_path, shift)
     assert figures_of(run_post("supply", tmp_path))["psrr_db"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("slopes", [(0.3, 0.1), (0.1, 0.3)])
+def test_supply_counts_the_larger_drift(tmp_path, slopes):
+    # windows centred on 153.3 and 465.3 us, halves 33 us apart, so the larger slope
+    # (0.3 V/s) drifts 9.9 uV between halves and 93.6 uV over the 312 us between windows
+    t = clocked_time(500e-6, SS_PERIOD)
+    supply = 0.5 + 0.02 * np.interp(t, [0, 188e-6, 189e-6, 500e-6], [0, 0, 1, 1])
+    before, after = slopes
+    out = np.where(t < 188.75e-6, 0.25 + before * (t - 153.3e-6), 0.25 + 0.2e-3 + after * (t - 465.3e-6))
+    columns = {"time": t, "v(out)": out, "v(xdut.xota.pd)": square_clock(t, SS_PERIOD), "v(vdd)": supply}
+    write_wrdata(tmp_path / "supply.dat", columns)
+    expected = 20 * math.log10(0.02 / (0.2e-3 + 3 * 0.3 * 33e-6 * 312 / 33))
+    assert figures_of(run_post("supply", tmp_path))["psrr_db"] == pytest.approx(expected, abs=0.02)
 
 
 def test_supply_fails_while_settling_before_the_step(tmp_path):
