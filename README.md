@@ -59,6 +59,8 @@ On a fresh machine, simulate the follower at the typical corner and print its fi
 
     make typical
 
+It runs every bench once at tt, without mismatch samples, and ends by listing the benches with a missed row and those that could not run. Only the second kind makes it fail. On a shared machine, `make typical SIMFLAGS="-j 2"` keeps signoff to two simulations at a time.
+
 Run the tests (this is what .ci/run calls after installing numpy, scipy, matplotlib and pytest):
 
     make test
