@@ -1,7 +1,7 @@
 * offset of the follower at mid-supply
 .include ../blocks/rotor_follower.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.param vdd=0.5 cload=150p level=0.5
+.param vdd=0.5 cload=15p level=0.5
 
 * supply
 vdd vdd 0 {vdd}
