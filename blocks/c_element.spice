@@ -33,7 +33,8 @@ XMNM MUL DD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 
 * PD rising kicks the mirror gate up
 XCKD DD PD sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* phase kick, PD moves MUL by about a third of VDD at every swap
-XCK MUL PD sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* phase kick, PD moves MUL by about a tenth of VDD at every swap, so the trip
+* inverter crosses quickly and the idle input devices see a large VSD
+XCK MUL PD sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 
 .ends c_element

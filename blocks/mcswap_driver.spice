@@ -10,8 +10,8 @@ XMNE ENB EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.5
 XMP1 x1 MULBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 x2 MULBN x1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP3 X ENB x2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN1 X MULBP x3 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 x3 MULBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 X MULBP x3 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 x3 MULBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3 X ENB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * keeper, L 4 feedback that both stacks overdrive
@@ -21,14 +21,12 @@ XMP5 X XN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=
 XMN5 X XN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * t_D elements, one for each edge of X
-* each falls through a full-drive nfet L 0.5 into a MIM, so t_D spreads over corners like MNO
-* and both edges have the same delay; the rise is a short pfet and quick
+* each falls through a full-drive nfet L 0.5 into the latch gates, so t_D spreads over corners
+* like MNO and both edges have the same delay; the rise is a short pfet and quick
 XMP6 d1 X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN6 d1 X VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC1 d1 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XMP7 d2 XN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN7 d2 XN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XC2 d2 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * PD latch, set by d1 low and reset by d2 low
 XMP8 q d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
