@@ -6,7 +6,7 @@
 XMSU UP PD TU VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * direct pfet carries 10% and mid-supply
 XMPI MUL IN UP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* complementary nfet adds gain at 90% early in the ramp, while MUL is still low after the kick
+* complementary nfet adds gain at 90% early in the ramp, while MUL is still low from its overshoot
 XMNX UP INX MUL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * folded nfet on the shared FN tail carries 90%, mirrored into MUL by a pfet pair
 XMNF DU INX FN VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -16,8 +16,6 @@ XMPD1 du1 DU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2
 XMPD2 DU DU du1 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPM1 mu1 DU VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPM2 MUL DU mu1 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* PD falling kicks the mirror gate down near its operating point, so the mirror settles at once
-XCKU DU PD sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 
 * pull-down, PD high
 * own switch to the shared TD tail
@@ -30,11 +28,8 @@ XMPX DOWN INX MUL VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=
 XMPF DD INX FP VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMND DD DD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNM MUL DD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* PD rising kicks the mirror gate up
+* PD rising kicks the mirror gate up near its operating point, so the mirror settles at once;
+* at ss its diode alone would slew for microseconds
 XCKD DD PD sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-
-* phase kick, PD moves MUL by about a tenth of VDD at every swap, so the trip
-* inverter crosses quickly and the idle input devices see a large VSD
-XCK MUL PD sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5
 
 .ends c_element
