@@ -22,8 +22,10 @@ XMPM2 MUL DU mu1 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2
 XMSD DOWN PD TD VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * direct nfet carries 90%
 XMNI MUL IN DOWN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* complementary pfet carries the gain at 10%, where the folded pfet runs out of headroom
-XMPX DOWN INX MUL VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* complementary pfet carries the gain at 10%, where the folded pfet runs out of headroom;
+* it has its own PD switch and no limit, so it stays saturated and keeps its gain
+XMPX XD INX MUL VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSX XD PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * folded pfet on the shared FP tail carries 10% and mid-supply, mirrored into MUL by an nfet pair
 XMPF DD INX FP VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMND DD DD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
