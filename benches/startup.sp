@@ -18,32 +18,27 @@ xdut vdd 0 en inp out rotor_follower
 
 * hold node at the input, every inner node at one rail
 .ic v(out)={level*vdd}
-.ic v(xdut.xota.mulp)={preset*vdd} v(xdut.xota.muln)={preset*vdd} v(xdut.xota.mulbp)={preset*vdd}
-.ic v(xdut.xota.mulbn)={preset*vdd} v(xdut.xota.pd)={preset*vdd} v(xdut.xota.pdb)={preset*vdd}
-.ic v(xdut.xota.eq)={preset*vdd} v(xdut.xota.upb)={preset*vdd} v(xdut.xota.dn)={preset*vdd}
-.ic v(xdut.xota.tu)={preset*vdd} v(xdut.xota.td)={preset*vdd} v(xdut.xota.fn)={preset*vdd}
-.ic v(xdut.xota.fp)={preset*vdd} v(xdut.xota.xcep.dd)={preset*vdd} v(xdut.xota.xcep.down)={preset*vdd}
-.ic v(xdut.xota.xcep.du)={preset*vdd} v(xdut.xota.xcep.up)={preset*vdd} v(xdut.xota.xcep.du1)={preset*vdd}
-.ic v(xdut.xota.xcep.mu1)={preset*vdd} v(xdut.xota.xcen.dd)={preset*vdd} v(xdut.xota.xcen.down)={preset*vdd}
-.ic v(xdut.xota.xcen.du)={preset*vdd} v(xdut.xota.xcen.up)={preset*vdd} v(xdut.xota.xcen.du1)={preset*vdd}
-.ic v(xdut.xota.xcen.mu1)={preset*vdd} v(xdut.xota.xtail.f1)={preset*vdd} v(xdut.xota.xtail.f2)={preset*vdd}
-.ic v(xdut.xota.xtail.f3)={preset*vdd} v(xdut.xota.xtail.f4)={preset*vdd} v(xdut.xota.xtail.f5)={preset*vdd}
-.ic v(xdut.xota.xtail.fe)={preset*vdd} v(xdut.xota.xtail.u1)={preset*vdd} v(xdut.xota.xtail.u2)={preset*vdd}
-.ic v(xdut.xota.xtail.u3)={preset*vdd} v(xdut.xota.xtail.u4)={preset*vdd} v(xdut.xota.xtail.u5)={preset*vdd}
-.ic v(xdut.xota.xtip.n0)={preset*vdd} v(xdut.xota.xtip.n1)={preset*vdd} v(xdut.xota.xtip.n2)={preset*vdd}
-.ic v(xdut.xota.xtip.n3)={preset*vdd} v(xdut.xota.xtip.n4)={preset*vdd} v(xdut.xota.xtin.n0)={preset*vdd}
-.ic v(xdut.xota.xtin.n1)={preset*vdd} v(xdut.xota.xtin.n2)={preset*vdd} v(xdut.xota.xtin.n3)={preset*vdd}
-.ic v(xdut.xota.xtin.n4)={preset*vdd} v(xdut.xota.xeq.eqb)={preset*vdd} v(xdut.xota.xswap.enb)={preset*vdd}
-.ic v(xdut.xota.xswap.eqb)={preset*vdd} v(xdut.xota.xswap.x)={preset*vdd} v(xdut.xota.xswap.xn)={preset*vdd}
-.ic v(xdut.xota.xswap.d1)={preset*vdd} v(xdut.xota.xswap.d2)={preset*vdd} v(xdut.xota.xswap.e1)={preset*vdd}
-.ic v(xdut.xota.xswap.e2)={preset*vdd} v(xdut.xota.xswap.e3)={preset*vdd} v(xdut.xota.xswap.e4)={preset*vdd}
-.ic v(xdut.xota.xswap.q)={preset*vdd} v(xdut.xota.xswap.q1)={preset*vdd} v(xdut.xota.xswap.q2)={preset*vdd}
-.ic v(xdut.xota.xswap.qb)={preset*vdd} v(xdut.xota.xswap.x1)={preset*vdd} v(xdut.xota.xswap.x2)={preset*vdd}
-.ic v(xdut.xota.xswap.x3)={preset*vdd} v(xdut.xota.xdec.enb)={preset*vdd} v(xdut.xota.xdec.mulbnn)={preset*vdd}
-.ic v(xdut.xota.xdec.mulbpn)={preset*vdd} v(xdut.xota.xdec.raise)={preset*vdd} v(xdut.xota.xdec.l1)={preset*vdd}
-.ic v(xdut.xota.xdec.l2)={preset*vdd} v(xdut.xota.xdec.r1)={preset*vdd} v(xdut.xota.xdec.r2)={preset*vdd}
-.ic v(xdut.xota.xout.dnn)={preset*vdd} v(xdut.xota.xout.dns)={preset*vdd} v(xdut.xota.xout.upn)={preset*vdd}
-.ic v(xdut.xota.xout.ups)={preset*vdd}
+.ic v(xdut.xota.mulp)={preset*vdd} v(xdut.xota.muln)={preset*vdd}
+.ic v(xdut.xota.mulbp)={preset*vdd} v(xdut.xota.mulbn)={preset*vdd}
+.ic v(xdut.xota.pd)={preset*vdd} v(xdut.xota.eq)={preset*vdd}
+.ic v(xdut.xota.upb)={preset*vdd} v(xdut.xota.dn)={preset*vdd}
+.ic v(xdut.xota.xcep.up)={preset*vdd} v(xdut.xota.xcep.down)={preset*vdd}
+.ic v(xdut.xota.xcen.up)={preset*vdd} v(xdut.xota.xcen.down)={preset*vdd}
+.ic v(xdut.xota.xtip.n1)={preset*vdd} v(xdut.xota.xtip.n2)={preset*vdd}
+.ic v(xdut.xota.xtin.n1)={preset*vdd} v(xdut.xota.xtin.n2)={preset*vdd}
+.ic v(xdut.xota.xeq.eqb)={preset*vdd}
+.ic v(xdut.xota.xswap.enb)={preset*vdd} v(xdut.xota.xswap.x1)={preset*vdd}
+.ic v(xdut.xota.xswap.x2)={preset*vdd} v(xdut.xota.xswap.x)={preset*vdd}
+.ic v(xdut.xota.xswap.x3)={preset*vdd} v(xdut.xota.xswap.xn)={preset*vdd}
+.ic v(xdut.xota.xswap.d1)={preset*vdd} v(xdut.xota.xswap.dp)={preset*vdd}
+.ic v(xdut.xota.xswap.dn)={preset*vdd} v(xdut.xota.xswap.pdb)={preset*vdd}
+.ic v(xdut.xota.xswap.e1)={preset*vdd} v(xdut.xota.xswap.e2)={preset*vdd}
+.ic v(xdut.xota.xswap.e3)={preset*vdd} v(xdut.xota.xswap.e4)={preset*vdd}
+.ic v(xdut.xota.xswap.eqb)={preset*vdd}
+.ic v(xdut.xota.xdec.mulbpn)={preset*vdd} v(xdut.xota.xdec.mulbnn)={preset*vdd}
+.ic v(xdut.xota.xdec.enb)={preset*vdd} v(xdut.xota.xdec.u1)={preset*vdd}
+.ic v(xdut.xota.xdec.u2)={preset*vdd} v(xdut.xota.xdec.d1)={preset*vdd}
+.ic v(xdut.xota.xdec.d2)={preset*vdd}
 
 * 280 us to show a start within 250 us, then the 70 us window for the final output
 .save v(out) v(xdut.xota.pd) v(vdd)
