@@ -111,7 +111,7 @@ def body(library, run_dir, blocks):
 
     # baselines, vD = 0
     baselines = {}
-    pending = {(corner, variant): FIRST_STOP[corner.name] for corner in runs.CORNERS for variant in variants}
+    pending = {(corner, variant): FIRST_STOP[corner.run_lengths] for corner in runs.CORNERS for variant in variants}
     for attempt in range(ATTEMPTS):
         batch = []
         for (corner, variant), stop in pending.items():
@@ -167,7 +167,19 @@ def body(library, run_dir, blocks):
         dt_next = result["dt"][1] - baseline["dt"][1]
         found[key] = {"this": dt_this, "next": dt_next, "carried": carried_fraction(dt_this, dt_next)}
 
-    return runs.write_result("carried", report(baselines, found, variants, blocks))
+    return runs.write_result("carried", report(baselines, found, variants, blocks), summary=summary(found))
+
+
+def summary(found):
+    """The carried fraction with the equaliser for both signs of vD, met when both are within the budget."""
+    rows = []
+    for corner in runs.CORNERS:
+        fractions = [found[(corner, "equaliser", vd)]["carried"] for vd in VD]
+        figures = "carried " + ", ".join(f"{fraction:+.3f}" for fraction in fractions) + " at vD "
+        figures += ", ".join(f"{vd * 1e3:+.0f} mV" for vd in VD)
+        met = max(abs(fraction) for fraction in fractions) <= CARRIED_BUDGET
+        rows.append((corner.name, figures, "met" if met else "missed"))
+    return rows
 
 
 def report(baselines, found, variants, blocks):

@@ -34,7 +34,7 @@ class FollowerRun(runs.Run):
 
 
 def make_run(corner, source, blocks):
-    stop = STOP[corner.name]
+    stop = STOP[corner.run_lengths]
     return FollowerRun(
         name=f"{corner.name}_{source}",
         deck="kickback",
@@ -89,7 +89,7 @@ def measure(folders, corner):
         errors = {}
         for source, folder in folders.items():
             data = load_wrdata(folder / "kickback.txt", NAMES)
-            errors[source] = window_errors(data, corner.vdd, STOP[corner.name], WINDOW[corner.name])
+            errors[source] = window_errors(data, corner.vdd, STOP[corner.run_lengths], WINDOW[corner.run_lengths])
         result["errors"] = errors
         result["shift"] = settled_shift(errors["100k"], errors["1"], TOLERANCE)
     except NotFound as error:
@@ -137,7 +137,7 @@ def report(found, blocks):
             unknown += 1
             cells += ["not found", "not found"]
         cells.append(f"{loaded['inp_p2p'] * 1e3:.3g} mV")
-        cells.append(f"{STOP[corner.name] * 1e6:g} us")
+        cells.append(f"{STOP[corner.run_lengths] * 1e6:g} us")
         rows.append(cells)
 
     header = ["Corner", "Error, 100 kohm", "Error, 1 ohm", "Drift, 100 kohm", "Shift",

@@ -117,7 +117,7 @@ def sweep(step):
 
 
 def make_run(corner, delays, loads, blocks, name):
-    slot = SLOT[corner.name]
+    slot = SLOT[corner.run_lengths]
     if max(delays) > slot / 4:
         raise runs.DesignError(f"{corner.name}: dt up to {delays[-1]:.4g} s leaves too little of the {slot:.4g} s slot")
     params = {
@@ -158,7 +158,7 @@ def slot_pulse(time, lead, lag, current, level, start, slot):
 def measure(folder, corner):
     data = load_wrdata(folder / "pulse_loss.txt", NAMES)
     time = data["time"]
-    slot = SLOT[corner.name]
+    slot = SLOT[corner.run_lengths]
     if time[-1] < SLOTS * slot * (1 - 1e-6):
         raise runs.DesignError(f"{folder}: the record ends at {time[-1]:.4g} s, before the last slot")
 
@@ -205,7 +205,7 @@ def body(library, run_dir, blocks):
     loads = runs.rotor_wire_loads(blocks, ["mulbp", "pd", "eq", "upb", "dn"])
 
     # coarse sweep over a fifth of the slot
-    first = {corner: sweep(FIRST_SPAN * SLOT[corner.name] / SLOTS) for corner in runs.CORNERS}
+    first = {corner: sweep(FIRST_SPAN * SLOT[corner.run_lengths] / SLOTS) for corner in runs.CORNERS}
     batch = [(corner, make_run(corner, first[corner], loads, blocks, f"{corner.name}_coarse")) for corner in first]
     folders = runs.run_all([run for _, run in batch], library, run_dir)
     coarse = {corner: widths(measure(folder, corner)) for (corner, _), folder in zip(batch, folders)}
@@ -225,7 +225,30 @@ def body(library, run_dir, blocks):
     for (corner, _), folder in zip(batch, folders):
         fine = measure(folder, corner)
         results[corner].update({"fine": fine, "widths": widths(fine)})
-    return runs.write_result("pulse_loss", report(results, ramps, blocks))
+    return runs.write_result("pulse_loss", report(results, ramps, blocks), summary=summary(results, ramps))
+
+
+def summary(results, ramps):
+    """The dead zone of both paths, met when both are found and within the budget."""
+    rows = []
+    for corner, result in results.items():
+        widths_found = result.get("widths", result["coarse"])
+        parts, zones = [], []
+        for path in PATHS:
+            width = widths_found[path]
+            if isinstance(width, float):
+                zones.append(dead_zone(width, ramps[corner.name]))
+                parts.append(f"{zones[-1] * 1e3:.3g} mV ({path})")
+            else:
+                parts.append(f"not found ({path}: {width})")
+        if any(zone > DEAD_ZONE_BUDGET for zone in zones):
+            status = "missed"
+        elif len(zones) < len(PATHS):
+            status = "could not run"
+        else:
+            status = "met"
+        rows.append((corner.name, "dead zone " + ", ".join(parts), status))
+    return rows
 
 
 def curve_point(dt, charge, current):

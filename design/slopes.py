@@ -86,7 +86,7 @@ def body(library, run_dir, blocks):
 
     points = [(corner, level) for corner in runs.CORNERS for level in LEVELS]
     found = {}
-    pending = {point: FIRST_STOP[point[0].name] for point in points}
+    pending = {point: FIRST_STOP[point[0].run_lengths] for point in points}
     for attempt in range(ATTEMPTS):
         batch = [(point, make_run(point[0], point[1], loads, stop, blocks, attempt)) for point, stop in pending.items()]
         folders = runs.run_all([run for _, run in batch], library, run_dir)
@@ -113,7 +113,18 @@ def body(library, run_dir, blocks):
             )
         raise runs.DesignError("ramps never pass the trip window: " + "; ".join(lines))
 
-    return runs.write_result("slopes", report(points, found, delays, blocks))
+    return runs.write_result("slopes", report(points, found, delays, blocks), summary=summary(found))
+
+
+def summary(found):
+    """The slope ratio at each level, met when every level is within the budget."""
+    rows = []
+    for corner in runs.CORNERS:
+        ratios = [runs.slope_ratio(*found[(corner, level)]["slopes"].values()) for level in LEVELS]
+        figures = "ratio " + ", ".join(f"{ratio:.3g}" for ratio in ratios) + " at "
+        figures += ", ".join(f"{level:.0%}" for level in LEVELS)
+        rows.append((corner.name, figures, "met" if max(ratios) <= RATIO_BUDGET else "missed"))
+    return rows
 
 
 def report(points, found, delays, blocks):

@@ -83,7 +83,7 @@ def measure(folder, corner, half):
 def body(library, run_dir, blocks):
     loads = runs.rotor_wire_loads(blocks, ["mulbp", "pd", "eq"])
     found = {}
-    pending = {corner: FIRST_HALF[corner.name] for corner in runs.CORNERS}
+    pending = {corner: FIRST_HALF[corner.run_lengths] for corner in runs.CORNERS}
     for attempt in range(ATTEMPTS):
         batch = [(corner, half, make_run(corner, half, loads, blocks, attempt)) for corner, half in pending.items()]
         folders = runs.run_all([run for _, _, run in batch], library, run_dir)
@@ -102,7 +102,22 @@ def body(library, run_dir, blocks):
         raise runs.DesignError(f"PD does not settle within the longest half period at {names}")
 
     rows = csv_rows(found, runs.fingerprint(blocks))
-    return runs.write_result("tdelay", report(found, blocks), {CSV_NAME: runs.csv_text("tdelay", rows)})
+    return runs.write_result(
+        "tdelay", report(found, blocks), {CSV_NAME: runs.csv_text("tdelay", rows)}, summary(found)
+    )
+
+
+def summary(found):
+    """One row a corner. A corner that gets this far has PD following both MULB edges, so the block works."""
+    rows = []
+    for corner in runs.CORNERS:
+        result = found[corner.name]
+        figures = (
+            f"t_D {runs.engineering(result['td_pd_rise'], 's')} (PD rising), "
+            f"{runs.engineering(result['td_pd_fall'], 's')} (PD falling)"
+        )
+        rows.append((corner.name, figures, "met"))
+    return rows
 
 
 def csv_rows(found, netlist):
@@ -139,13 +154,6 @@ def report(found, blocks):
     header = ["Corner", "t_D, PD rising", "t_D, PD falling", "EQ width, PD rising", "EQ width, PD falling",
               "I_ON MPO", "I_ON MNO"]
 
-    slow, fast = found["ss"], found["ff"]
-    spread = [
-        ["t_D, PD rising", f"{slow['td_pd_rise'] / fast['td_pd_rise']:.3g}"],
-        ["t_D, PD falling", f"{slow['td_pd_fall'] / fast['td_pd_fall']:.3g}"],
-        ["1 / I_ON MPO", f"{fast['ion_p'] / slow['ion_p']:.3g}"],
-        ["1 / I_ON MNO", f"{fast['ion_n'] / slow['ion_n']:.3g}"],
-    ]
     text = [
         "# mcswap_driver delay",
         "",
@@ -159,13 +167,25 @@ def report(found, blocks):
         "",
         runs.markdown_table(header, rows),
         "",
-        "t_D is meant to track I_ON over corners, so the ss to ff spread of t_D should match that of 1 / I_ON.",
-        "",
-        runs.markdown_table(["Quantity", "ss / ff"], spread),
-        "",
-        runs.netlist_note(blocks),
-        "",
     ]
+
+    # the spread needs both extremes, which a crossing set leaves out
+    if "ss" in found and "ff" in found:
+        slow, fast = found["ss"], found["ff"]
+        spread = [
+            ["t_D, PD rising", f"{slow['td_pd_rise'] / fast['td_pd_rise']:.3g}"],
+            ["t_D, PD falling", f"{slow['td_pd_fall'] / fast['td_pd_fall']:.3g}"],
+            ["1 / I_ON MPO", f"{fast['ion_p'] / slow['ion_p']:.3g}"],
+            ["1 / I_ON MNO", f"{fast['ion_n'] / slow['ion_n']:.3g}"],
+        ]
+        text += [
+            "t_D is meant to track I_ON over corners, so the ss to ff spread of t_D should match that of 1 / I_ON.",
+            "",
+            runs.markdown_table(["Quantity", "ss / ff"], spread),
+            "",
+        ]
+
+    text += [runs.netlist_note(blocks), ""]
     return "\n".join(text)
 
 
