@@ -2,7 +2,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := level step static offset supply ripple startup
 
-.PHONY: test pytest signoff typical tables design budget plots clean
+.PHONY: test pytest signoff typical tables design mismatch_200 budget plots clean
 
 test: pytest signoff
 
@@ -28,6 +28,10 @@ tables:
 
 design:
 	$(MAKE) -C design all
+
+# long design runs outside CI
+mismatch_200:
+	$(MAKE) -C design mismatch_200
 
 budget:
 	python3 -m budget.budget

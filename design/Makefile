@@ -3,7 +3,9 @@
 PYTHON ?= python3
 COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
 
-.PHONY: all slopes carried tdelay kickback pulse_loss
+SAMPLES ?= 200
+
+.PHONY: all slopes carried tdelay kickback pulse_loss mismatch_200
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
@@ -29,3 +31,9 @@ kickback:
 # the dead zone takes t_D from the tdelay CSV
 pulse_loss: results/tdelay.csv
 	$(PYTHON) pulse_loss.py
+
+# Offset over SAMPLES fixed-seed mismatch samples at tt, through signoff sim on two cores. Only the full 200
+# samples write design/results/mismatch_200.md and .csv, and a check with fewer (SAMPLES=4) writes to
+# build/design/mismatch_4/.
+mismatch_200:
+	SAMPLES=$(SAMPLES) $(PYTHON) mismatch_200.py
