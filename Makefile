@@ -2,7 +2,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := level step static offset supply ripple startup
 
-.PHONY: test pytest signoff typical tables design mismatch_200 budget plots clean
+.PHONY: test pytest signoff typical tables design mismatch_200 crossings budget plots clean
 
 test: pytest signoff
 
@@ -32,6 +32,9 @@ design:
 # long design runs outside CI
 mismatch_200:
 	$(MAKE) -C design mismatch_200
+
+crossings:
+	$(MAKE) -C design crossings
 
 budget:
 	python3 -m budget.budget

@@ -5,7 +5,7 @@ COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
 
 SAMPLES ?= 200
 
-.PHONY: all slopes carried tdelay kickback pulse_loss mismatch_200
+.PHONY: all slopes carried tdelay kickback pulse_loss mismatch_200 crossings
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
@@ -37,3 +37,18 @@ pulse_loss: results/tdelay.csv
 # build/design/mismatch_4/.
 mismatch_200:
 	SAMPLES=$(SAMPLES) $(PYTHON) mismatch_200.py
+
+# Every block's shortest design run and the level bench once at each crossing corner, results in
+# design/results/crossings.md. CORNERS=sf,fs runs some of them and writes to build/design/sf+fs/ instead.
+#
+# A design run takes its corners from the environment as runs.CORNERS. CORNERS=main (the default) gives tt,
+# ss and ff, CORNERS=crossings the corners of runs.CROSSINGS, and CORNERS=ff_low_hot,sf the named ones. Any set
+# but main writes its results to build/design/SET/, so design/results/ keeps the main corners, and there
+# tdelay must run before slopes and pulse_loss. A script that takes part
+#   iterates runs.CORNERS and does not expect tt, ss or ff among them,
+#   looks up its run lengths by corner.run_lengths, which is always tt, ss or ff,
+#   passes one summary row a corner (corner, figures, and met, missed or could not run) to runs.write_result,
+# and is listed in BLOCK_RUNS of crossings.py. That runs it once a corner, so a failure at one corner
+# leaves the figures of the others.
+crossings:
+	$(PYTHON) crossings.py
