@@ -49,7 +49,7 @@ Figures from `signoff run signoff/rotor_follower.toml` on a clean clone of this 
 | static_error_mismatch (own row, 5 samples) | at most 3 mV | 19.3 to 63.3 mV | | | open |
 | psrr_mismatch (own row, 5 samples) | at least 34 dB | 22.7 to 37.7 dB, one sample unsettled | | | open |
 
-At ff the power is 727 to 812 nW (the power row is judged at tt only). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.12 mV (at ff).
+At ff the power is 727 to 812 nW (the power row is judged at tt only). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.12 mV (at ff). Over 200 mismatch samples at tt (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 1.75 mV and a sigma of 12.1 mV, so mean plus and minus three sigma spans -34.5 to 38.0 mV. One sample (seed 54) gave no figure because its output was still moving at the end of the bench.
 
 ## Commands
 
@@ -64,6 +64,8 @@ Run the tests (this is what .ci/run calls after installing numpy, scipy, matplot
     make test
 
 `make test` runs pytest, prints signoff/pending and then runs `signoff run` on every configuration in signoff/. Other targets: `make tables` (gm/ID and inverter delay tables in sizing/tables/, and the t_D element's delay in design/results/tdelay.md), `make design` (all design runs, results in design/results/), `make budget` (the error and power budget) and `make plots` (the datasheet plots, after a signoff run).
+
+Two longer design runs stay outside CI. `make mismatch_200` runs the offset bench at tt and 15 pF for 200 fixed-seed mismatch samples, two ngspice runs at a time, and writes design/results/mismatch_200.md and .csv (`make mismatch_200 SAMPLES=4` is a quick check that writes to build/ instead). `make crossings` runs each block's shortest design run and the level bench once at the crossing corners of design/crossings.toml and writes design/results/crossings.md. A design run can also be asked for other corners on its own, for example `CORNERS=crossings make -C design tdelay` (design/Makefile says how).
 
 ## Notes for integration
 
