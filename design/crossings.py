@@ -22,15 +22,15 @@ LEVEL_BENCH = "level"
 CORES = 2
 STATUSES = ("met", "missed", "could not run")
 
-# block, deck, design script, when it is met
+# block, deck, design script, when it is met, the runs whose results it reads at the same corner
 BLOCK_RUNS = (
-    ("mcswap_driver", "design/decks/tdelay.sp", "tdelay", "PD follows both MULB edges and t_D is found"),
+    ("mcswap_driver", "design/decks/tdelay.sp", "tdelay", "PD follows both MULB edges and t_D is found", ()),
     ("c_element, trip_inverter", "design/decks/slopes.sp", "slopes",
-     f"slope ratio at most {slopes.RATIO_BUDGET:g} at every level"),
+     f"slope ratio at most {slopes.RATIO_BUDGET:g} at every level", ("tdelay",)),
     ("state_decoder, output_stage", "design/decks/pulse_loss.sp", "pulse_loss",
-     f"dead zone found and at most {pulse_loss.DEAD_ZONE_BUDGET * 1e3:g} mV on both paths"),
+     f"dead zone found and at most {pulse_loss.DEAD_ZONE_BUDGET * 1e3:g} mV on both paths", ("tdelay",)),
     ("equaliser", "design/decks/carried.sp", "carried",
-     f"carried fraction at most {carried.CARRIED_BUDGET:g} in magnitude with the equaliser, both signs of vD"),
+     f"carried fraction at most {carried.CARRIED_BUDGET:g} in magnitude with the equaliser, both signs of vD", ()),
 )
 FOLLOWER = ("rotor_follower", "benches/level.sp", LEVEL_BENCH)
 
@@ -87,8 +87,8 @@ def check_config(config, corners, path=runs.ROOT / CONFIG):
 # block design runs
 
 def failure_reason(output, script, code):
-    """The error that runs.main printed, or the last line of the output."""
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    """The error that runs.main printed, or the last line of the output, with paths inside the project made relative."""
+    lines = [line.strip().replace(f"{runs.ROOT}/", "") for line in output.splitlines() if line.strip()]
     errors = [line for line in lines if line.startswith(f"{script}: ") and "run folder kept" not in line]
     if errors:
         return errors[-1][len(script) + 2:]
@@ -126,6 +126,26 @@ def run_block(block, deck, script, corner, work):
         return Outcome(block, deck, corner.name, failure_reason(done.stdout, script, done.returncode), "could not run")
     figures, status = read_summary(runs.results_folder(corner.name) / f"{script}_summary.csv", corner.name)
     return Outcome(block, deck, corner.name, figures, status)
+
+
+def block_outcomes(corner, work, run=run_block):
+    """Every block run at one corner, in order.
+
+    A run that reads another's result is left out when that one could not run, since it would only fail on the
+    missing file.
+    """
+    outcomes, done = [], {}
+    for block, deck, script, _, needs in BLOCK_RUNS:
+        lacking = [need for need in needs if done.get(need) == "could not run"]
+        if lacking:
+            reason = f"not run, as it reads the {' and '.join(lacking)} run, which could not run here"
+            outcome = Outcome(block, deck, corner.name, reason, "could not run")
+        else:
+            outcome = run(block, deck, script, corner, work)
+        done[script] = outcome.status
+        outcomes.append(outcome)
+        print(f"crossings: {script} at {corner.name}: {outcome.status}", flush=True)
+    return outcomes
 
 
 # level bench through signoff
@@ -167,7 +187,7 @@ def run_level(corner, work):
         output = signoff_points.simulate(arguments, runs.ROOT, work / "logs" / f"level_{corner.name}.log")
         points = signoff_points.read_points(runs.ROOT / out, bench)
     except signoff_points.PointError as error:
-        return Outcome(block, deck, corner.name, str(error), "could not run")
+        return Outcome(block, deck, corner.name, str(error).replace(f"{runs.ROOT}/", ""), "could not run")
     status, detail = row_verdict(output)
     figures = level_figures(points)
 
@@ -185,7 +205,7 @@ def report(corners, outcomes, limit, blocks_note):
          "typical" if corner.res == "typ" else f"res {corner.res}, cap {corner.cap}"]
         for corner in corners
     ]
-    criteria = [[block, deck, met] for block, deck, _, met in BLOCK_RUNS]
+    criteria = [[block, deck, met] for block, deck, _, met, _ in BLOCK_RUNS]
     criteria.append([FOLLOWER[0], FOLLOWER[1],
                      f"error at most {limit[0]:g} {limit[1]} at every level, as signoff judges row {ROW} of {CONFIG}"])
     rows = [[outcome.block, outcome.bench, outcome.corner, outcome.figures.replace("|", "/"), outcome.status]
@@ -233,15 +253,14 @@ def main():
         folder = runs.HERE / "results" if whole else runs.results_folder(text)
         command = "make -C design crossings" if whole else f"CORNERS={text} make -C design crossings"
         work = runs.ROOT / "build" / "design" / "crossings"
-        (work / "logs").mkdir(parents=True, exist_ok=True)
+        shutil.rmtree(work, ignore_errors=True)
+        (work / "logs").mkdir(parents=True)
 
         before = runs.fingerprint(runs.BLOCKS)
         outcomes = []
         for corner in corners:
             shutil.rmtree(runs.results_folder(corner.name), ignore_errors=True)
-            for block, deck, script, _ in BLOCK_RUNS:
-                outcomes.append(run_block(block, deck, script, corner, work))
-                print(f"crossings: {script} at {corner.name}: {outcomes[-1].status}", flush=True)
+            outcomes += block_outcomes(corner, work)
             outcomes.append(run_level(corner, work))
             print(f"crossings: {LEVEL_BENCH} at {corner.name}: {outcomes[-1].status}", flush=True)
         if runs.fingerprint(runs.BLOCKS) != before:

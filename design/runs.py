@@ -89,10 +89,10 @@ def corner_set(text):
 
 
 def results_folder(text):
-    """design/results for the main corners, build/design/SET for any other set, to keep the kept results whole."""
+    """design/results for the main corners and build/design/SET for any other, so the kept results stay whole."""
     if text == "main":
         return HERE / "results"
-    return ROOT / "build" / "design" / text.replace(",", "+")
+    return ROOT / "build" / "design" / "+".join(name.strip() for name in text.split(","))
 
 
 SET_NAME = os.environ.get("CORNERS", "main")

@@ -78,3 +78,22 @@ def test_row_verdict_follows_signoff(line, status):
 def test_missing_verdict_could_not_run():
     assert crossings.row_verdict("level sf: error_mv=3.2\n")[0] == "could not run"
     assert crossings.row_verdict("row follow, met: 1\nrow follow, met: 2\n")[0] == "could not run"
+
+
+def test_a_run_that_reads_a_failed_one_is_left_out(capsys):
+    called = []
+
+    def fake(block, deck, script, corner, work):
+        called.append(script)
+        status = "could not run" if script == "tdelay" else "met"
+        return crossings.Outcome(block, deck, corner.name, "figures", status)
+
+    outcomes = crossings.block_outcomes(runs.CROSSINGS[3], None, run=fake)
+    assert called == ["tdelay", "carried"]
+    assert [outcome.status for outcome in outcomes] == ["could not run"] * 3 + ["met"]
+    assert "reads the tdelay run" in outcomes[1].figures
+
+
+def test_failure_reason_drops_the_project_root():
+    output = f"slopes: {runs.ROOT}/build/design/sf/tdelay.csv not found\n"
+    assert crossings.failure_reason(output, "slopes", 1) == "build/design/sf/tdelay.csv not found"
