@@ -51,6 +51,8 @@ Figures from `signoff run signoff/rotor_follower.toml` on a clean clone of this 
 
 At ff the power is 727 to 812 nW (the power row is judged at tt only). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.12 mV (at ff). Over 200 mismatch samples at tt (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 1.75 mV and a sigma of 12.1 mV, so mean plus and minus three sigma spans -34.5 to 38.0 mV. One sample (seed 54) gave no figure because its output was still moving at the end of the bench.
 
+The crossings run (`make crossings`, design/results/crossings.md) met 12 of its 35 runs. The level bench met the follow limit at ss_high_hot and ff_high_cold, missed it at ff_rc_high (43.5 mV at 10% of supply) and gave no figure at the other four crossings. At sf the mcswap_driver never raises PD, so the core does not oscillate, and at ss_rc_low too few periods fit in the bench, as at ss.
+
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
