@@ -4,7 +4,7 @@ BENCHES := level step static offset supply ripple startup
 # extra flags for signoff sim, such as -j 2 on a shared machine
 SIMFLAGS ?=
 
-.PHONY: test pytest signoff typical tables design budget plots clean
+.PHONY: test pytest signoff typical tables design mismatch_200 crossings budget plots clean
 
 test: pytest signoff
 
@@ -47,6 +47,13 @@ tables:
 
 design:
 	$(MAKE) -C design all
+
+# long design runs outside CI
+mismatch_200:
+	$(MAKE) -C design mismatch_200
+
+crossings:
+	$(MAKE) -C design crossings
 
 budget:
 	python3 -m budget.budget
