@@ -5,12 +5,12 @@ COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
 
 SAMPLES ?= 200
 
-.PHONY: all slopes carried tdelay kickback pulse_loss mismatch_200 crossings
+.PHONY: all slopes carried tdelay kickback pulse_loss droop mismatch_200 crossings
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
 
-all: tdelay slopes carried kickback pulse_loss
+all: tdelay slopes carried kickback pulse_loss droop
 
 tdelay:
 	$(PYTHON) tdelay.py
@@ -27,6 +27,9 @@ carried:
 
 kickback:
 	$(PYTHON) kickback.py
+
+droop:
+	$(PYTHON) droop.py
 
 # the dead zone takes t_D from the tdelay CSV
 pulse_loss: results/tdelay.csv

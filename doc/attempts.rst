@@ -55,3 +55,29 @@ Each attempt was judged on the offset bench at tt with 20 mismatch samples (``si
      - four of 20 samples never settled; not kept
 
 doc/notes/05-offset-sensitivity.rst has the gate-shift sensitivities that led to attempts 2 and 3 and why they do not explain the spread.
+
+Loop period at ss and the balanced input stage
+----------------------------------------------
+
+These attempts changed the input stage and the loop timing to bring the ss loop period within the ten periods that a 70 us averaging window holds (7 us at most). Each was judged on hand-run transients of the free-running follower at 15 pF and 10%, 50% and 90% of supply, one period read after 20 us. doc/notes/06-balanced-input-stage.rst describes the circuit, and its last netlists are at commit 4c5e4c6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Shared current limits per phase (a stack of short pfets, a full-drive nfet L 5) feeding both C-elements' direct and complementary devices, and a MIM from PD onto MUL
+     - tt period 1.6 to 2.3 us; at ss one swap in 40 us, because the mid-supply pull-down still runs on an nfet at VDD/2 drive. Not kept.
+   * - 2
+     - Folded pairs through current mirrors in both phases, mirror gates kicked from PD, six-pfet stacks and nfet L 2 tails, per-side switches on the direct tails
+     - Phase ratio within 2 at every level and corner; periods 0.8 to 1.1 us at tt, 10.7 to 13.5 us at ss, 0.18 to 0.2 us at ff. Not kept alone.
+   * - 3
+     - Attempt 2 with a five-stage tapered trip chain, a faster MCswap driver, no kick onto MUL, and the two-speed output stage
+     - Periods 0.7 to 0.9 us at tt, 8.5 to 11.9 us at ss (chain 1.3 to 2 us, t_D 0.6 to 0.7 us at ss); 232 and 190 nW at tt. At 10% of supply the input stage has almost no gain, so the level bench at tt gives no figure (design review V1). Not kept.
+   * - 4
+     - Attempt 3 with the pfet tails made as pfet mirrors of nfet L 2 limiters, whose ss to tt spread is 9 rather than 19
+     - Periods 6.4 to 11 us at ss, but 690 to 760 nA from the supply at tt (345 to 380 nW, above the power row). Not kept.
+
+The ss period stays above what the benches' windows hold in every attempt, so the gbw, overshoot, stability, static_error, psrr, ripple, follow and startup rows give no figure at ss. The two limits are the sense stage of the trip chain, which carries about 0.5 nA near its trip point at ss, and the nfet-driven edges of the MCswap driver, both 15 to 20 times slower at ss than at tt while the power row caps the tt speed.

@@ -69,3 +69,120 @@ The architecture was reviewed before any circuit was drawn, by reading and hand 
      - gbw, overshoot and stability rows (benches/step.sp)
 
 The first review also checked, and found sound: the feedback sign through both C-elements, the trip inverters, the decoder and the output stage; the A, B, C, D sequence and the PD polarity; the complementary devices adding with the same sign; start-up with no stable stuck state; off-path leakage at the temperature extremes; EN falling mid-phase; the error budget's root-sum-square; kT/C at 150 pF; and the CPU estimate.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against the specification and the plan with short single-block runs at three corners and a 20-seed mismatch run of the C-elements and trip inverters. The plan was revised for each finding. A revised core was built for R9 to R18 and then reviewed in turn (V1 to V7 below); it was not kept, so on the landed core these findings stay open, and the rows they touch stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - At ss the trip chain, not t_D, sets the loop period (156 us at mid-supply), so no ss bench holds ten periods.
+     - critical
+     - Chain delay at most t_D/3, no pfet of L 1 or more in a timing path. The revision's five-stage chain brought the ss period to 8.5 to 11.9 us, still too long (doc/attempts.rst); open.
+     - Every row at ss; ``make -C design slopes``
+   * - R10
+     - The pull-down at mid-supply runs on an LVT nfet at VDD/2 drive, so the phases cannot stay within a ratio of 1.5 over levels and corners.
+     - critical
+     - Both phases draw from the same kind of device at each level. The revision's folded pairs held the ratio within 2 (doc/notes/06-balanced-input-stage.rst) but lost the gain at 10% (V1); open.
+     - ``make -C design slopes`` (design/results/slopes.md); stability and static_error rows
+   * - R11
+     - The output pfet (W 5 L 1) gives 27 nA at ss, so the bandwidth at ss cannot reach 2 kHz.
+     - critical
+     - Short output devices with I_ON of at least 0.23 uA at ss. Tried in the revision; open on the landed core.
+     - ``make -C design tdelay`` (I_ON per corner); gbw row at ss
+   * - R12
+     - The smallest charge packet is 9 to 73 fC, so the dead zone at ff is 13 to 23 mV and the output drifts across it.
+     - high
+     - Q_max = I_max x w of at most 6 fC. The revision's two-speed output stage brought the small packet to about 1 fC at tt; open on the landed core.
+     - ``make -C design pulse_loss``; follow and static_error rows at ff
+   * - R13
+     - Offset comes from the small pfets, whose kit mismatch is about 9 to 10 mV um, and from the trip point.
+     - high
+     - Sigma of at most 5 mV budgeted from the kit's own mismatch. Open.
+     - offset row; ``make mismatch_200`` (design/results/mismatch_200.md: sigma 12.1 mV over 199 samples)
+   * - R14
+     - The ramp window put r and the dead zone on different phases, so the two limits agreed only for a ratio up to 1.41.
+     - high
+     - Both limits bind the slower ramp, w/(G x 0.5 mV) <= t_ramp <= 0.8 x 15 pF/(G x I_max). Open.
+     - ``make -C design pulse_loss`` and ``slopes``; overshoot, stability and static_error rows
+   * - R15
+     - At the ss slope floor an inverter first stage is too slow, and a faster slope drives MUL into the rail.
+     - high
+     - A slope and a chain delay that meet floor and ceiling together. The revision's sense stage still took 1.3 to 2 us at ss; open.
+     - ``make -C design slopes``
+   * - R16
+     - The I_ON floor assumed a gain of 25 /V, and the step bench could not read a 2 to 2.5 kHz loop.
+     - high
+     - I_ON x G of at least 5.7 uA/V at ss. The step bench now gives each direction its own 500 us transient with 241 us of settling before its window; the I_ON floor is open.
+     - gbw and follow rows at ss (benches/step.sp)
+   * - R17
+     - DC design runs cannot show a switched mirror's settling and kick, and the carried run missed a carry two phases later.
+     - medium
+     - Ratio measured on the free-running core, carried difference applied in both kinds of phase. Open, the landed core has no mirror.
+     - ``make -C design slopes`` and ``carried``
+   * - R18
+     - A folded branch gated by PD alone keeps drawing current with EN low, and a short output pfet droops the hold node.
+     - medium
+     - Folded branches gated by EN too (held in the revision, see V4); droop stated per corner. The landed core has no folded branch; its droop is not stated yet.
+     - Supply current and droop with EN low at three corners, not yet run on the landed core
+
+Review of the revision
+----------------------
+
+The revised core was reviewed by one reviewer who had no part in it, with open-loop runs of rotor_ota (INN and OUT held, INP ramped through 100 kohm), inner-node runs, closed-loop power and EN runs, and start-up runs at tt. The reviewer ran no start-up at ss or ff and no kick-capacitor mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - At 10% of supply the pair whose gates sit near VSS runs in triode under its tail limit and joins MULP and MULN through the shared tail. At ff the output gets a constant 5 fC a period over +-30 mV of input; at tt 0.45 and 0.19 ns of MULB skew per mV against 3.8 and 3.3 at mid-supply.
+     - critical
+     - Keep every active input device saturated up to the trip point, or take the 10% current off the shared source node. Not found; the revision was not kept (doc/notes/06-balanced-input-stage.rst).
+     - follow_tt and follow rows at 10%; an open-loop transfer run at 10% and 90% per phase, not yet a design target
+   * - V2
+     - At ff the equaliser leaves a carried fraction of 0.52 at mid-supply, because MUL ends the pull-down near 0.2 V where both gate devices are weak and the EQ window is 14 ns.
+     - high
+     - A wider EQ window or a stronger nfet in the gate. Not applied, the revision was not kept.
+     - ``make -C design carried`` at ff; overshoot and stability rows at ff
+   * - V3
+     - With EN low the hold node droops 0.20, 0.15 and 0.07 mV/us on 150 pF at ff at 10%, 50% and 90% (MPOB and MPOS leakage).
+     - medium
+     - Stack or EN-gate the output pfets, or state the droop per corner.
+     - A droop run with EN low at three corners, not yet run on the landed core
+   * - V4
+     - With EN low the revision drew 1.59 uA at ff from off short pfets (trip chain, MCswap latch, PD buffer); no folded-branch current was left.
+     - low
+     - State it in the datasheet, or lengthen the wide off pfets.
+     - A supply-current run with EN low at three corners, not yet run
+   * - V5
+     - Power at tt was 265 to 278 nW on 150 pF, 93% of the 300 nW row, with about 109 fF of kick MIMs on PD.
+     - medium
+     - Cut the PD kick capacitance first.
+     - level.power_nw at tt (the landed core gives 35 nW, see the README)
+   * - V6
+     - PD falling kicks the shared TD tail to -0.19 V at ff and -0.17 V at ss, and it floats there for the whole pull-up phase.
+     - low
+     - Park TD at VSS in the pull-up phase.
+     - An inner-node run of the tail nodes, not kept with the revision
+   * - V7
+     - At ss the decoder's complement inverters lose raise and lower pulses up to 120 ns long in one phase and stretch them by 65 to 130 ns in the other.
+     - low
+     - Balance the complement inverters' edges, or take both MULB polarities from the trip chain.
+     - ``make -C design pulse_loss`` per phase at ss
+
+The reviewer also checked, and found sound: EN falling mid-phase at ff and ss (PD stops within one edge and both MUL nodes park at VDD), start-up at tt from every inner node at 0 and at VDD, no overlap of the two output pulses, the feedback sign in both phases wherever there is gain, the A, B, C, D sequence, the equaliser at ss (carried fraction at most 0.13), and the headroom at ss at 50% and 90% in the pull-up.

@@ -3,7 +3,8 @@
 
 * enable high from the start, so it can't overwrite the presets
 vdd vdd 0 {vdd}
-ben en 0 v=v(vdd)
+venable enable_source 0 {vdd}
+renable enable_source en 10k
 
 vsource src 0 {vdd/2}
 rsource src inp {rsource}
