@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "design2"
+CASES = ROOT / "tests" / "cases" / "kickback_and_pulse_loss"
 sys.path.insert(0, str(ROOT / "design"))
 
 import kickback  # noqa: E402

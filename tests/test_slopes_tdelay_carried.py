@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "design"
+CASES = ROOT / "tests" / "cases" / "slopes_tdelay_carried"
 sys.path.insert(0, str(ROOT / "design"))
 
 import carried  # noqa: E402
