@@ -53,8 +53,11 @@ Each attempt was judged on the offset bench at tt with 20 mismatch samples (``si
    * - 3
      - Direct nfet W 24 L 1
      - four of 20 samples never settled; not kept
+   * - 4
+     - Direct pfet W 1.03 L 1.22 and the trip inverter's first pfet W 0.84 L 2, six and four times the area at the same W/L (trip point 0.223 V at tt against 0.225 V), from the pfet sensitivities of finding R13
+     - 7 of 20 samples give no figure, because their loop slowed to 7 to 9 whole periods in the 70 us window (run with the current benches on a copy of the project); not kept
 
-doc/notes/05-offset-sensitivity.rst has the gate-shift sensitivities that led to attempts 2 and 3 and why they do not explain the spread.
+doc/notes/05-offset-sensitivity.rst has the gate-shift sensitivities that led to attempts 2 and 3 and why they do not explain the spread. With the current benches the core as built gives no figure for the row, because one of the 20 samples (sample 4) runs only 9 whole periods in its 70 us window; the other 19 give mean 2.0 mV, sigma 15.8 mV and mean plus three sigma 49.4 mV (signoff run of the CI configuration).
 
 Loop period at ss and the balanced input stage
 ----------------------------------------------

@@ -38,9 +38,9 @@ At tt the loop runs at about 320 kHz open loop (3.09 us period, design/results/c
 Characteristics
 ---------------
 
-The specification rows with their figures at each corner are in the results table of the README, from ``signoff run signoff/rotor_follower.toml``. In short, at tt and 150 pF the follower settles within 3.2 mV of its input at 10%, 50% and 90% of supply on 22 to 35 nW, with 11.6 kHz of gain-bandwidth, 45.8 dB of PSRR and 0.02 mV of ripple, and it starts in under 30 us from either preset.
+The specification rows with their figures at each corner are in the results table of the README, from ``signoff run signoff/rotor_follower.toml``. In short, at tt and 150 pF the follower settles within 3.2 mV of its input at 10%, 50% and 90% of supply on 22 to 35 nW, with 11.1 kHz of gain-bandwidth, 45.2 dB of PSRR and 0.024 mV of ripple, and it starts in under 30 us from either preset.
 
-At ss the loop period is about 150 us, so no bench of at most 500 us holds enough whole periods to average, and every ss figure is missing. At ff the averaged output wanders by several millivolts and the benches' settling checks fail, except for start-up and the follower error. Both are listed in signoff/pending with their reasons.
+At ss the loop period is about 150 us, so no averaging window of the benches holds ten whole periods, and every ss figure is missing. At ff the averaged output drifts across the dead zone and the benches' settling checks fail, except for start-up (37 us), ripple (1.0 mV) and the follower error (51 mV at 10% of supply). Both are listed in signoff/pending with their reasons.
 
 Curves
 ------
@@ -53,6 +53,27 @@ The follower started at mid-supply with its input at 10%, 50% and 90% of supply,
 
 10 mV steps at 188 us at mid-supply, tt, 15 pF and 150 pF (step bench of the signoff run). The bench runs the rising step and the falling step as two transients of the same part, each starting with the hold node at the input. At 150 pF the output stops about 1 mV short of each step, which is the dead zone of the decoder at tt.
 
+Hold with EN low
+----------------
+
+With EN low the loop stops, both MUL nodes park at VDD and OUT is left to the output devices' leakage. On 150 pF the hold node drifts up by about 0.1 mV per ms at tt, by under 0.003 mV per ms at ss and by 9 to 16 mV per ms at ff, where the output pfet leaks most (``make -C design droop``, design/results/droop.md, schematic). The core then draws 3.1 nA at tt, 26 pA at ss and 259 nA at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Droop at 10%, 50%, 90% of supply, 150 pF
+     - Supply current
+   * - tt (0.5 V, 27 C)
+     - +0.10, +0.08, +0.05 mV/ms
+     - 3.1 nA
+   * - ss (0.45 V, 0 C)
+     - +0.003, 0.000, -0.003 mV/ms
+     - 26 pA
+   * - ff (0.55 V, 70 C)
+     - +15.8, +13.9, +8.7 mV/ms
+     - 259 nA
+
 Noise
 -----
 
@@ -61,6 +82,6 @@ No noise figure is given yet. ngspice has no periodic noise analysis and its dev
 Limitations
 -----------
 
-- The offset before trim is 46.6 mV as mean plus three sigma of 20 mismatch samples at tt, against 20 mV. Node calibration removes a fixed offset, but with mismatch the offset also moves by tens of millivolts between 10%, 50% and 90% of supply (project row static_error_mismatch), which calibration at one level does not remove.
+- The offset before trim is 49.4 mV as mean plus three sigma of 19 of the 20 mismatch samples at tt, against 20 mV; the twentieth sample runs its loop too slowly for the bench's window. Node calibration removes a fixed offset, but with mismatch the offset also moves by tens of millivolts between 10%, 50% and 90% of supply (project row static_error_mismatch), which calibration at one level does not remove.
 - The pull-up to pull-down slope ratio misses 1.5 at 7 of 9 points (design/results/slopes.md); at 90% of supply and tt it is 30.
 - I_ON at ss is 27 nA for the output pfet, far below the 0.23 uA that 2 kHz at 150 pF needs there.

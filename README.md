@@ -33,25 +33,27 @@ Figures from `signoff run signoff/rotor_follower.toml` on a clean clone of this 
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| gbw, 150 pF | at least 2 kHz | 11.56 kHz | - | - | open (ss, ff) |
-| overshoot, 15 and 150 pF | at most 15% | 11.51%, 0.23% | - | - | open (ss, ff) |
-| stability, 15 pF at 10% and 90% | at most 15% | 0.45%, 10.59% | - | - | open (ss, ff) |
-| static_error, 15 pF | at most 3 mV | 3.144 mV | - | - | open |
-| offset, 20 samples at tt | within 20 mV | 46.55 mV (mean 3.2, sigma 14.4) | | | open |
-| psrr, 150 pF | at least 34 dB | 45.78 dB | - | - | open (ss, ff) |
-| ripple, 150 pF | at most 2 mV | 0.0215 mV | - | - | open (ss, ff) |
-| power, tt only | at most 300 nW | 35.16 nW (worst of 10, 50, 90%) | | | met |
-| follow_tt, 150 pF | at most 20 mV | 3.181 mV (worst of 10, 50, 90%) | | | met |
-| follow, 150 pF | at most 20 mV | 3.181 mV | - | 52.26 mV at 10% | open |
-| startup, presets 0 and 1 | at most 250 us | 26.76, 28.21 us | - | 2.50, 2.56 us | open (ss) |
+| gbw, 150 pF | at least 2 kHz | 11.1 kHz | - | - | open (ss, ff) |
+| overshoot, 15 and 150 pF | at most 15% | 9.09%, 0.156% | - | - | open (ss, ff) |
+| stability, 15 pF at 10% and 90% | at most 15% | 0.483%, 1.37% | - | - | open (ss, ff) |
+| static_error, 15 pF | at most 3 mV | 3.151 mV | - | - | open |
+| offset, 20 samples at tt | within 20 mV | - (19 samples: mean 2.0, sigma 15.8, mean plus three sigma 49.4 mV) | | | open |
+| psrr, 150 pF | at least 34 dB | 45.24 dB | - | - | open (ss, ff) |
+| ripple, 150 pF | at most 2 mV | 0.0242 mV | - | 0.998 mV | open (ss) |
+| power, tt only | at most 300 nW | 35.18 nW (worst of 10, 50, 90%) | | | met |
+| follow_tt, 150 pF | at most 20 mV | 3.186 mV (worst of 10, 50, 90%) | | | met |
+| follow, 150 pF | at most 20 mV | 3.186 mV | - | 51.28 mV at 10% | open |
+| startup, presets 0 and 1 | at most 250 us | 26.76, 28.2 us | - | 37.09, 36.52 us | open (ss) |
 | model_gbw | at most 25% | | | | open (no model yet) |
 | thd (stretch) | at most 1% | | | | not built (model) |
-| static_error_mismatch (own row, 5 samples) | at most 3 mV | 19.3 to 63.3 mV | | | open |
-| psrr_mismatch (own row, 5 samples) | at least 34 dB | 22.7 to 37.7 dB, one sample unsettled | | | open |
+| static_error_mismatch (own row, 5 samples) | at most 3 mV | 12.4 to 32.8 mV, two samples no figure | | | open |
+| psrr_mismatch (own row, 5 samples) | at least 34 dB | 18.0 to 27.9 dB | | | open |
 
-At ff the power is 727 to 812 nW (the power row is judged at tt only). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.12 mV (at ff). Over 200 mismatch samples at tt (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 1.75 mV and a sigma of 12.1 mV, so mean plus and minus three sigma spans -34.5 to 38.0 mV. One sample (seed 54) gave no figure because its output was still moving at the end of the bench.
+At ff the power is 698 to 813 nW (the power row is judged at tt only). With EN low the hold node drifts by 0.1 mV per ms at tt and by up to 16 mV per ms at ff on 150 pF (design/results/droop.md). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.067 mV (at ff, design/results/kickback.md). Over 200 mismatch samples at tt (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 1.75 mV and a sigma of 12.1 mV, so mean plus and minus three sigma spans -34.5 to 38.0 mV. One sample (seed 54) gave no figure because its output was still moving at the end of the bench.
 
 The crossings run (`make crossings`, design/results/crossings.md) met 12 of its 35 runs. The level bench met the follow limit at ss_high_hot and ff_high_cold, missed it at ff_rc_high (43.5 mV at 10% of supply) and gave no figure at the other four crossings. At sf the mcswap_driver never raises PD, so the core does not oscillate, and at ss_rc_low too few periods fit in the bench, as at ss.
+
+A revised core with balanced input pairs ran the loop 13 times faster at ss but lost its gain at 10% of supply, so it was not kept (doc/notes/06-balanced-input-stage.rst, doc/attempts.rst).
 
 ## Commands
 

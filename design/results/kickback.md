@@ -9,8 +9,8 @@ Note that the loop leaves an output inside its dead zone alone, so a shift small
 
 | Corner | Error, 100 kohm | Error, 1 ohm | Drift, 100 kohm | Shift | abs(Shift) < 0.3 mV | INP peak-to-peak, 100 kohm | Run |
 |---|---|---|---|---|---|---|---|
-| tt (0.5 V, 27 C) | +0.2841 mV | +0.2841 mV | +0.0377 mV | -0.0001 mV | met | 2.49 mV | 200 us |
-| ss (0.45 V, 0 C) | +0.0895 mV | +0.0895 mV | -0.0008 mV | +0.0000 mV | met | 0.202 mV | 3000 us |
-| ff (0.55 V, 70 C) | +6.0029 mV | +5.8805 mV | +0.0093 mV | +0.1224 mV | met | 14.1 mV | 100 us |
+| tt (0.5 V, 27 C) | +0.2841 mV | +0.2841 mV | +0.0377 mV | +0.0001 mV | met | 2.49 mV | 200 us |
+| ss (0.45 V, 0 C) | +0.0895 mV | +0.0895 mV | -0.0008 mV | +0.0000 mV | met | 0.22 mV | 3000 us |
+| ff (0.55 V, 70 C) | +5.9962 mV | +5.9290 mV | +0.0029 mV | +0.0672 mV | met | 14.1 mV | 100 us |
 
 The figures are for the blocks/ netlists whose fingerprint (design/runs.py) is 26a9b9f3c73f.
