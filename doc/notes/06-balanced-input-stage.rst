@@ -55,3 +55,49 @@ Why it was not kept
 The review of the revision (doc/design_review.rst, V1) found that at 10% of supply the pair whose gates sit near VSS is limited by its tail and so runs in triode. Its source node then sits a few millivolts above MUL, and the two pfets join MULP and MULN through the shared tail for the whole ramp. The DC runs above hold both MUL nodes at one voltage, so they cannot show this. In the running core the output moved by 0.3 nA per mV of input at 10% against 13 nA per mV at mid-supply (open-loop runs with OUT held by a source, tt). The level bench at tt and 10% of supply then never settled within 500 us (``signoff sim signoff/rotor_follower.toml level --corner tt`` on commit b5d88bd, whose only difference from 4c5e4c6 is the complementary pfet), so the follow_tt and power rows, both met by the first cut, gave no figure. A row once met must not be lost, so the first cut stays the product.
 
 A pfet pair with its gates near VSS stays saturated only if its source sits at least 0.1 V above MUL, so the devices must need about 0.35 V of VSG for the tail current at tt. At mid-supply the same pair has at most 0.2 V of VSG. One pair cannot do both at 0.5 V, and a second, strong pair for mid-supply runs in triode at 10% and joins the MUL nodes in the same way. The next attempt has to take the 10% current off a shared source node, or give that level its own saturated devices whose tail is isolated from the mid-supply pair.
+
+Design runs on the revision
+---------------------------
+
+The design runs were rewritten for the revision's ports and run once at tt, ss and ff on its netlists (fingerprint 509fbfcd0acb, the state of commit b5d88bd). They are not kept in design/, because they follow ports that the landed core does not have. Their figures confirm the review:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+     - Target
+   * - Phase ratio at 10%, 50%, 90% (free-running core)
+     - 1.63, 1.48, 1.18
+     - 1.59, 1.05, 1.12
+     - 1.35, 1.35, 1.04
+     - at most 1.5
+   * - G at 10% up/down, at 50%, at 90% (/V, from +-4 mV runs)
+     - 1.5/0.9, 11.4/11.9, 15.4/11.6
+     - 8.5/5.1, 17.7/19.1, 16.4/13.7
+     - 0.16/0.17, 6.2/2.7, 8.9/7.1
+     - at least 15
+   * - Trip chain delay against t_D/3
+     - 81 to 114 ns against 24 to 32 ns
+     - 1.3 to 2.0 us against 251 to 307 ns
+     - 13 to 17 ns against 7.4 to 7.9 ns
+     - chain at most t_D/3
+   * - t_D, PD rising and falling
+     - 71, 96 ns
+     - 753, 921 ns
+     - 22, 24 ns
+     -
+   * - Q_max = I_max x w
+     - 78 fC
+     - 72 fC
+     - 170 fC
+     - at most 6 fC
+   * - Kickback shift, 100 kohm against 1 ohm
+     - +0.037 mV
+     - +0.007 mV
+     - -0.52 mV
+     - below 0.3 mV
+
+The MUL slope at ss (57 to 126 mV/us) met its floor, and the carried fraction stayed within 0.2 in 17 of 18 cases (the exception is ff at 10% in a pull-up phase, where the gain is 0.16 /V). The widest pulse loss is in the pull-down phase (17.5 ns at tt, 178 ns at ss), so the two-speed output stage did not bring Q_max down once the decoder's own loss is counted.
