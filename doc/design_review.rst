@@ -108,7 +108,7 @@ The first cut was reviewed against the specification and the plan with short sin
      - Offset comes from the small pfets, whose kit mismatch is about 9 to 10 mV um, and from the trip point.
      - high
      - Sigma of at most 5 mV budgeted from the kit's own mismatch. Open.
-     - offset row; ``make mismatch_200`` (design/results/mismatch_200.md: sigma 12.1 mV over 199 samples)
+     - offset row; ``make mismatch_200`` (design/results/mismatch_200.md: sigma 13.9 mV over 197 samples)
    * - R14
      - The ramp window put r and the dead zone on different phases, so the two limits agreed only for a ratio up to 1.41.
      - high

@@ -49,9 +49,9 @@ Figures from `signoff run signoff/rotor_follower.toml` on a clean clone of this 
 | static_error_mismatch (own row, 5 samples) | at most 3 mV | 12.4 to 32.8 mV, two samples no figure | | | open |
 | psrr_mismatch (own row, 5 samples) | at least 34 dB | 18.0 to 27.9 dB | | | open |
 
-At ff the power is 698 to 813 nW (the power row is judged at tt only). With EN low the hold node drifts by 0.1 mV per ms at tt and by up to 16 mV per ms at ff on 150 pF (design/results/droop.md). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.067 mV (at ff, design/results/kickback.md). Over 200 mismatch samples at tt (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 1.75 mV and a sigma of 12.1 mV, so mean plus and minus three sigma spans -34.5 to 38.0 mV. One sample (seed 54) gave no figure because its output was still moving at the end of the bench.
+At ff the power is 698 to 813 nW (the power row is judged at tt only). With EN low the hold node drifts by 0.1 mV per ms at tt and by up to 16 mV per ms at ff on 150 pF (design/results/droop.md). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.067 mV (at ff, design/results/kickback.md). Over 200 mismatch samples at tt (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 2.10 mV and a sigma of 13.9 mV over the 197 samples that give a figure, so mean plus and minus three sigma spans -39.5 to 43.7 mV. Three samples (seeds 4, 80 and 185) gave no figure, because their loop runs only 9 whole periods in the 70 us window.
 
-The crossings run (`make crossings`, design/results/crossings.md) met 12 of its 35 runs. The level bench met the follow limit at ss_high_hot and ff_high_cold, missed it at ff_rc_high (43.5 mV at 10% of supply) and gave no figure at the other four crossings. At sf the mcswap_driver never raises PD, so the core does not oscillate, and at ss_rc_low too few periods fit in the bench, as at ss.
+The crossings run (`make crossings`, design/results/crossings.md) met 12 of its 35 runs. The level bench met the follow limit at ss_high_hot and ff_high_cold, missed it at ff_low_hot (63.7 mV at 10% of supply) and ff_rc_high (42.4 mV at 10%), and gave no figure at sf, fs and ss_rc_low. At sf the mcswap_driver never raises PD, so the core does not oscillate, and at ss_rc_low too few periods fit in the bench, as at ss.
 
 A revised core with balanced input pairs ran the loop 13 times faster at ss but lost its gain at 10% of supply, so it was not kept (doc/notes/06-balanced-input-stage.rst, doc/attempts.rst).
 

@@ -31,38 +31,38 @@ A block run is `CORNERS=NAME python3 design/SCRIPT.py`, whose own result and log
 | c_element, trip_inverter | design/decks/slopes.sp | ff_low_hot | ratio 2.73, 2.09, 1.1 at 10%, 50%, 90% | missed |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | ff_low_hot | dead zone 63.1 mV (raise), 18.9 mV (lower) | missed |
 | equaliser | design/decks/carried.sp | ff_low_hot | carried -0.039, -0.045 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | ff_low_hot | 10%: no figure (level_post.py: not settled: mean 0.0651452 then 0.0634402 over consecutive 50 us windows before 500 us (tolerance 0.001)); 50%: 6.302 mV, 358.6 nW; 90%: 14.04 mV, 371.9 nW | could not run |
+| rotor_follower | benches/level.sp | ff_low_hot | 10%: 63.65 mV, 365.8 nW; 50%: 6.176 mV, 358.5 nW; 90%: 14.14 mV, 372.1 nW | missed |
 | mcswap_driver | design/decks/tdelay.sp | ss_high_hot | t_D 93.9 ns (PD rising), 123 ns (PD falling) | met |
 | c_element, trip_inverter | design/decks/slopes.sp | ss_high_hot | ratio 23.8, 2.31, 7.15 at 10%, 50%, 90% | missed |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | ss_high_hot | dead zone 6.27 mV (raise), 19 mV (lower) | missed |
 | equaliser | design/decks/carried.sp | ss_high_hot | carried +0.072, +0.080 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | ss_high_hot | 10%: 1.015 mV, 31.61 nW; 50%: 0.05786 mV, 30.97 nW; 90%: 4.833 mV, 55.84 nW | met |
+| rotor_follower | benches/level.sp | ss_high_hot | 10%: 1.017 mV, 31.66 nW; 50%: 0.05592 mV, 30.97 nW; 90%: 4.835 mV, 55.71 nW | met |
 | mcswap_driver | design/decks/tdelay.sp | ff_high_cold | t_D 36.2 ns (PD rising), 44.3 ns (PD falling) | met |
 | c_element, trip_inverter | design/decks/slopes.sp | ff_high_cold | ratio 1.06, 2.5, 62.7 at 10%, 50%, 90% | missed |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | ff_high_cold | dead zone 10.1 mV (raise), 20 mV (lower) | missed |
 | equaliser | design/decks/carried.sp | ff_high_cold | carried +0.014, +0.008 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | ff_high_cold | 10%: 11.13 mV, 177.7 nW; 50%: 0.03473 mV, 108.6 nW; 90%: 1.557 mV, 103.7 nW | met |
+| rotor_follower | benches/level.sp | ff_high_cold | 10%: 11.15 mV, 177.7 nW; 50%: 0.03346 mV, 107.6 nW; 90%: 1.531 mV, 103.4 nW | met |
 | mcswap_driver | design/decks/tdelay.sp | sf | PD does not settle within the longest half period at sf (32 us) | could not run |
 | c_element, trip_inverter | design/decks/slopes.sp | sf | not run, as it reads the tdelay run, which could not run here | could not run |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | sf | not run, as it reads the tdelay run, which could not run here | could not run |
 | equaliser | design/decks/carried.sp | sf | fewer than 6 PD periods in the longest baseline run at sf equaliser, sf no equaliser | could not run |
-| rotor_follower | benches/level.sp | sf | 10%: no figure (level_post.py: 0 rising crossings of 0.25 between 0.00045 and 0.0005 s, need at least 2); 50%: no figure (level_post.py: 0 rising crossings of 0.25 between 0.00045 and 0.0005 s, need at least 2); 90%: no figure (level_post.py: 0 rising crossings of 0.25 between 0.00045 and 0.0005 s, need at least 2) | could not run |
+| rotor_follower | benches/level.sp | sf | 10%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.25) between 0.00043 and 0.0005 s, need at least 10); 50%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.25) between 0.00043 and 0.0005 s, need at least 10); 90%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.25) between 0.00043 and 0.0005 s, need at least 10) | could not run |
 | mcswap_driver | design/decks/tdelay.sp | fs | PD does not settle within the longest half period at fs (32 us) | could not run |
 | c_element, trip_inverter | design/decks/slopes.sp | fs | not run, as it reads the tdelay run, which could not run here | could not run |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | fs | not run, as it reads the tdelay run, which could not run here | could not run |
 | equaliser | design/decks/carried.sp | fs | carried -0.002, -0.002 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | fs | 10%: no figure (level_post.py: not settled: mean 0.171015 then 0.168452 over consecutive 50 us windows before 500 us (tolerance 0.001)); 50%: 2.579 mV, 264.8 nW; 90%: no figure (level_post.py: not settled: mean -0.0904841 then -0.0816035 over consecutive 50 us windows before 500 us (tolerance 0.001)) | could not run |
+| rotor_follower | benches/level.sp | fs | 10%: no figure (level_post.py: not settled: mean 0.169822 then 0.168067 over the two halves of the 70 us window before 500 us (tolerance 0.001)); 50%: 2.524 mV, 264.8 nW; 90%: no figure (level_post.py: not settled: mean -0.0864515 then -0.0804592 over the two halves of the 70 us window before 500 us (tolerance 0.001)) | could not run |
 | mcswap_driver | design/decks/tdelay.sp | ff_rc_high | t_D 27.8 ns (PD rising), 28.8 ns (PD falling) | met |
 | c_element, trip_inverter | design/decks/slopes.sp | ff_rc_high | ratio 1.34, 1.35, 2.24 at 10%, 50%, 90% | missed |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | ff_rc_high | dead zone 9.98 mV (raise), 18.5 mV (lower) | missed |
 | equaliser | design/decks/carried.sp | ff_rc_high | carried -0.028, -0.033 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | ff_rc_high | 10%: 43.5 mV, 787.7 nW; 50%: 6.118 mV, 716.1 nW; 90%: 9.282 mV, 780.7 nW | missed |
+| rotor_follower | benches/level.sp | ff_rc_high | 10%: 42.41 mV, 786.3 nW; 50%: 6.014 mV, 716.2 nW; 90%: 8.349 mV, 782.7 nW | missed |
 | mcswap_driver | design/decks/tdelay.sp | ss_rc_low | t_D 1.06 us (PD rising), 3.09 us (PD falling) | met |
 | c_element, trip_inverter | design/decks/slopes.sp | ss_rc_low | ratio 102, 2.63, 35.5 at 10%, 50%, 90% | missed |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | ss_rc_low | dead zone 12.1 mV (raise), 23.1 mV (lower) | missed |
 | equaliser | design/decks/carried.sp | ss_rc_low | carried +0.228, +0.229 at vD +10 mV, -10 mV | missed |
-| rotor_follower | benches/level.sp | ss_rc_low | 10%: no figure (level_post.py: 0 rising crossings of 0.225 between 0.00045 and 0.0005 s, need at least 2); 50%: no figure (level_post.py: 1 rising crossings of 0.225 between 0.00045 and 0.0005 s, need at least 2); 90%: no figure (level_post.py: 0 rising crossings of 0.225 between 0.00045 and 0.0005 s, need at least 2) | could not run |
+| rotor_follower | benches/level.sp | ss_rc_low | 10%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.225) between 0.00043 and 0.0005 s, need at least 10); 50%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.225) between 0.00043 and 0.0005 s, need at least 10); 90%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.225) between 0.00043 and 0.0005 s, need at least 10) | could not run |
 
-Of 35 runs, 12 met, 12 missed and 11 could not run.
+Of 35 runs, 12 met, 13 missed and 10 could not run.
 
 The figures are for the blocks/ netlists whose fingerprint (design/runs.py) is 26a9b9f3c73f.

@@ -8,36 +8,38 @@ The run was `signoff sim signoff/rotor_follower.toml offset --corner tt --sample
 | Statistic | Value |
 |---|---|
 | Samples | 200 |
-| With a figure | 199 |
-| Failed (no figure) | 1 |
-| Mean | 1.751 mV |
-| Sigma | 12.085 mV |
-| Mean - 3 sigma | -34.506 mV |
-| Mean + 3 sigma | 38.007 mV |
-| Least | -22.380 mV |
-| Greatest | 55.610 mV |
+| With a figure | 197 |
+| Failed (no figure) | 3 |
+| Mean | 2.103 mV |
+| Sigma | 13.863 mV |
+| Mean - 3 sigma | -39.486 mV |
+| Mean + 3 sigma | 43.692 mV |
+| Least | -36.520 mV |
+| Greatest | 61.110 mV |
 
-The offset row holds mean +/- 3 sigma of 20 samples within -20 to 20 mV. Over these 199 figures mean +/- 3 sigma spans -34.51 to 38.01 mV.
+The offset row holds mean +/- 3 sigma of 20 samples within -20 to 20 mV. Over these 197 figures mean +/- 3 sigma spans -39.49 to 43.69 mV.
 
 ## Histogram
 
 | From (mV) | To (mV) | Samples |
 |---|---|---|
-| -22.38 | -14.58 | 8 |
-| -14.58 | -6.78 | 32 |
-| -6.78 | 1.02 | 72 |
-| 1.02 | 8.82 | 44 |
-| 8.82 | 16.61 | 22 |
-| 16.61 | 24.41 | 14 |
-| 24.41 | 32.21 | 3 |
-| 32.21 | 40.01 | 2 |
-| 40.01 | 47.81 | 0 |
-| 47.81 | 55.61 | 2 |
+| -36.52 | -26.76 | 1 |
+| -26.76 | -16.99 | 10 |
+| -16.99 | -7.23 | 35 |
+| -7.23 | 2.53 | 63 |
+| 2.53 | 12.29 | 57 |
+| 12.29 | 22.06 | 16 |
+| 22.06 | 31.82 | 7 |
+| 31.82 | 41.58 | 4 |
+| 41.58 | 51.35 | 2 |
+| 51.35 | 61.11 | 2 |
 
 ## Failed samples
 
 | Seed | Reason |
 |---|---|
-| 54 | offset_post.py: not settled: mean 0.0374952 then 0.0401172 over consecutive 40 us windows before 150 us (tolerance 0.0005) |
+| 4 | offset_post.py: 9 whole periods (10 rising crossings of 0.25) between 0.00013 and 0.0002 s, need at least 10 |
+| 80 | offset_post.py: 9 whole periods (10 rising crossings of 0.25) between 0.00013 and 0.0002 s, need at least 10 |
+| 185 | offset_post.py: 9 whole periods (10 rising crossings of 0.25) between 0.00013 and 0.0002 s, need at least 10 |
 
 The figures are for the blocks/ netlists whose fingerprint (design/runs.py) is 26a9b9f3c73f.
