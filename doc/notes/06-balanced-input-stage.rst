@@ -59,7 +59,7 @@ A pfet pair with its gates near VSS stays saturated only if its source sits at l
 Design runs on the revision
 ---------------------------
 
-The design runs were rewritten for the revision's ports and run once at tt, ss and ff on its netlists (fingerprint 509fbfcd0acb, the state of commit b5d88bd). They are not kept in design/, because they follow ports that the landed core does not have. Their figures confirm the review:
+The design runs were rewritten for the revision's ports and run once at tt, ss and ff on its netlists (fingerprint 509fbfcd0acb, the state of commit b5d88bd). They are not kept in design/, because they follow ports that the landed core does not have; the scripts and decks are in the project's history at commit 4fbe17c. Their figures confirm the review:
 
 .. list-table::
    :header-rows: 1
