@@ -1,41 +1,32 @@
 #!/usr/bin/env python3
-"""MUL difference carried from one phase into the next, with the equaliser and with it held off."""
+"""MUL difference carried from one phase into the next three, on the free-running core with its equaliser."""
 
 import math
-import re
-import shutil
 
+import core
 import runs
-from measure import crossings, load_wrdata
+from measure import load_wrdata, worst
 
-VD = (0.01, -0.01)
-CARRIED_BUDGET = 0.2
-SETTLE = 4  # whole periods before the phase under test
+LEVELS = (0.1, 0.5, 0.9)
+VD = 10e-3
+CARRIED_TARGET = 0.2
+SETTLE = 8  # PD edges before the phase under test may start
+FOLLOWING = 3
 
-# A baseline with too few periods is rerun four times longer, at most three runs in all.
-FIRST_STOP = {"tt": 20e-6, "ss": 2e-3, "ff": 3e-6}
-GROWTH = 4
+# A baseline with too few phases is rerun twice as long, at most three runs in all.
+FIRST_STOP = {"tt": 10e-6, "ss": 160e-6, "ff": 2.5e-6}
+STEP = {"tt": 0.8e-9, "ss": 12e-9, "ff": 0.18e-9}
+GROWTH = 2
 ATTEMPTS = 3
-STEPS = 50000
+EDGE = 1 / 200  # of the phase, input step edge
+ALIGN = 1e-3  # of the phase, how far the phase under test may start from the baseline's
 
 NAMES = ["v(xota.pd)", "v(xota.mulbp)", "v(xota.mulbn)"]
-
-
-def input_sense(t_plus, t_minus, mul_direction):
-    """Crossing-time difference counted positive when it acts like INP above INN.
-
-    A positive vD slows MULP going up and speeds it going down, so MULN crosses first in the pull-up
-    and MULP first in the pull-down.
-    """
-    if mul_direction == "rise":
-        return t_plus - t_minus
-    if mul_direction == "fall":
-        return t_minus - t_plus
-    raise runs.DesignError(f"direction must be 'rise' or 'fall', got {mul_direction!r}")
+KINDS = ("up", "down")
 
 
 def carried_fraction(dt_this, dt_next):
-    """dt in the phase after the input, over dt in the phase with it, sign kept."""
+    """dt in a later phase over dt in the phase with the input, sign kept."""
     dt_this, dt_next = float(dt_this), float(dt_next)
     if not (math.isfinite(dt_this) and math.isfinite(dt_next)):
         raise runs.DesignError(f"crossing-time differences must be finite, got {dt_this} and {dt_next}")
@@ -44,179 +35,158 @@ def carried_fraction(dt_this, dt_next):
     return dt_next / dt_this
 
 
-def phase_edges(time, pd, vdd, index):
-    """PD falling at the start of pull-up phase number index, rising after it, and falling again."""
-    falls = crossings(time, pd, vdd / 2, "fall")
-    rises = crossings(time, pd, vdd / 2, "rise")
-    if len(falls) < index + 2:
-        return None
-    start = falls[index]
-    off = rises[rises > start]
-    if len(off) == 0 or off[0] > falls[index + 1]:
-        raise runs.DesignError(f"PD does not rise between its falls at {start:.4g} s and {falls[index + 1]:.4g} s")
-    return float(start), float(off[0]), float(falls[index + 1])
+def phase_under_test(found, kind):
+    """Index of the first phase of this kind with FOLLOWING whole phases after it, or None."""
+    for index, phase in enumerate(found):
+        if phase[0] == kind and index + FOLLOWING < len(found):
+            return index
+    return None
 
 
-def phase_differences(time, data, vdd, edges):
-    """Input-sense crossing-time differences of MULBP and MULBN in the pull-up phase and in the pull-down after it."""
-    start, off, end = edges
-    level = vdd / 2
-    plus, minus = data["v(xota.mulbp)"], data["v(xota.mulbn)"]
+def locate(found, start, tolerance):
+    """Index of the phase that starts within tolerance of start."""
+    for index, phase in enumerate(found):
+        if abs(phase[1] - start) <= tolerance:
+            return index
+    raise runs.DesignError(f"no phase starts within {tolerance:.3g} s of {start * 1e6:.6g} us")
 
-    # MUL rising shows as MULB falling, through the inverting trip_inverter
-    up = input_sense(
-        runs.only_crossing(time, plus, level, "fall", start, off, "MULBP in the pull-up"),
-        runs.only_crossing(time, minus, level, "fall", start, off, "MULBN in the pull-up"),
-        "rise",
+
+def skews(time, data, vdd, found):
+    """Input-sense MULBP to MULBN skew of each phase."""
+    values = []
+    for phase in found:
+        plus, minus = core.phase_mulb(time, data, vdd, phase, ("v(xota.mulbp)", "v(xota.mulbn)"))
+        values.append(core.input_sense(plus, minus, core.MUL_DIRECTION[phase[0]]))
+    return values
+
+
+def fractions(plus, minus):
+    """Carried fractions of the following phases from the skews with +vD and -vD, the phase with vD first."""
+    if len(plus) != len(minus) or len(plus) < 2:
+        raise runs.DesignError(f"need two equal lists of at least 2 skews, got {len(plus)} and {len(minus)}")
+    moved = [high - low for high, low in zip(plus, minus)]
+    return [carried_fraction(moved[0], later) for later in moved[1:]]
+
+
+def make_run(corner, level, vd, ton, toff, stop, blocks, name):
+    return runs.Run(
+        name=name,
+        deck="carried",
+        corner=corner,
+        params={"level": level, "vd": vd, "ton": ton, "toff": toff, "edge": EDGE * (toff - ton)},
+        controls={"tstop": stop, "tmax": STEP[corner.name]},
+        blocks=blocks,
     )
-    down = input_sense(
-        runs.only_crossing(time, plus, level, "rise", off, end, "MULBP in the pull-down"),
-        runs.only_crossing(time, minus, level, "rise", off, end, "MULBN in the pull-down"),
-        "fall",
-    )
-    return up, down
 
 
-def measure(folder, corner):
+def read_phases(folder, corner, skip):
     data = load_wrdata(folder / "carried.txt", NAMES)
-    edges = phase_edges(data["time"], data["v(xota.pd)"], corner.vdd, SETTLE)
-    if edges is None:
-        return None
-    return {"edges": edges, "dt": phase_differences(data["time"], data, corner.vdd, edges)}
-
-
-def blocks_without_equaliser(blocks, run_dir):
-    """A copy of the blocks with the equaliser's EQ input tied to VSS inside rotor_ota."""
-    folder = run_dir / "blocks_no_equaliser"
-    shutil.copytree(blocks, folder)
-    path = folder / "rotor_ota.spice"
-    text, count = tie_equaliser_low(path.read_text())
-    if count != 1:
-        raise runs.DesignError(f"expected one equaliser instance in rotor_ota, found {count}")
-    path.write_text(text)
-    return folder
-
-
-def tie_equaliser_low(text):
-    """Netlist text with the EQ pin of every equaliser instance moved to that instance's VSS pin, and the count."""
-    pattern = re.compile(
-        r"^([ \t]*x\S+[ \t]+)(\S+)([ \t]+)(\S+)([ \t]+)(\S+)([ \t]+\S+[ \t]+\S+[ \t]+equaliser[ \t]*)$",
-        re.IGNORECASE | re.MULTILINE,
-    )
-    return pattern.subn(lambda match: "".join(match.group(1, 2, 3, 4, 5)) + match.group(4) + match.group(7), text)
+    return data, core.phases(data["time"], data["v(xota.pd)"], corner.vdd, skip)
 
 
 def body(library, run_dir, blocks):
-    variants = {"equaliser": blocks, "no equaliser": blocks_without_equaliser(blocks, run_dir)}
+    points = [(corner, level) for corner in runs.CORNERS for level in LEVELS]
 
     # baselines, vD = 0
     baselines = {}
-    pending = {(corner, variant): FIRST_STOP[corner.name] for corner in runs.CORNERS for variant in variants}
+    pending = {point: FIRST_STOP[point[0].name] for point in points}
     for attempt in range(ATTEMPTS):
-        batch = []
-        for (corner, variant), stop in pending.items():
-            run = runs.Run(
-                name=f"{corner.name}_{variant.replace(' ', '_')}_baseline_{attempt}",
-                deck="carried",
-                corner=corner,
-                params={"vd": 0.0, "ton": 2 * stop, "toff": 3 * stop, "edge": stop / STEPS},
-                controls={"tstop": stop, "tmax": stop / STEPS},
-                blocks=variants[variant],
-            )
-            batch.append(((corner, variant), run))
+        batch = [
+            (point, make_run(*point, 0.0, 2 * stop, 3 * stop, stop, blocks,
+                             f"{point[0].name}_{round(point[1] * 100)}_baseline_{attempt}"))
+            for point, stop in pending.items()
+        ]
         folders = runs.run_all([run for _, run in batch], library, run_dir)
         retry = {}
-        for (key, run), folder in zip(batch, folders):
-            result = measure(folder, key[0])
-            if result is None:
-                retry[key] = run.controls["tstop"] * GROWTH
+        for (point, run), folder in zip(batch, folders):
+            _, found = read_phases(folder, point[0], SETTLE)
+            chosen = {kind: phase_under_test(found, kind) for kind in KINDS}
+            if None in chosen.values():
+                retry[point] = run.controls["tstop"] * GROWTH
             else:
-                baselines[key] = {**result, "tmax": run.controls["tmax"]}
+                baselines[point] = {kind: found[index:index + FOLLOWING + 1] for kind, index in chosen.items()}
         pending = retry
         if not pending:
             break
     if pending:
-        names = ", ".join(f"{corner.name} {variant}" for corner, variant in pending)
-        raise runs.DesignError(f"fewer than {SETTLE + 2} PD periods in the longest baseline run at {names}")
+        names = ", ".join(f"{corner.name} at {level:.0%}" for corner, level in pending)
+        raise runs.DesignError(f"too few PD phases in the longest baseline runs at {names}")
 
-    # one phase with vD
+    # vD during one phase of each kind
     batch = []
-    for (corner, variant), baseline in baselines.items():
-        start, off, end = baseline["edges"]
-        for vd in VD:
-            run = runs.Run(
-                name=f"{corner.name}_{variant.replace(' ', '_')}_{vd * 1e3:+.0f}mV",
-                deck="carried",
-                corner=corner,
-                params={"vd": vd, "ton": start, "toff": off, "edge": (off - start) / 200},
-                controls={"tstop": end + (end - start), "tmax": baseline["tmax"]},
-                blocks=variants[variant],
-            )
-            batch.append(((corner, variant, vd), run))
+    for point, chosen in baselines.items():
+        corner, level = point
+        for kind, found in chosen.items():
+            _, start, end = found[0]
+            stop = found[-1][2] + (found[-1][2] - found[-1][1])
+            for sign, vd in (("plus", VD), ("minus", -VD)):
+                name = f"{corner.name}_{round(level * 100)}_{kind}_{sign}"
+                batch.append(((point, kind, sign), make_run(corner, level, vd, start, end, stop, blocks, name)))
     folders = runs.run_all([run for _, run in batch], library, run_dir)
 
-    found = {}
+    measured = {}
     for (key, run), folder in zip(batch, folders):
-        result = measure(folder, key[0])
-        if result is None:
-            raise runs.DesignError(f"{folder}: too few PD periods with the input applied")
-        baseline = baselines[key[:2]]
-        if abs(result["edges"][0] - baseline["edges"][0]) > 1e-3 * (baseline["edges"][2] - baseline["edges"][0]):
-            raise runs.DesignError(f"{folder}: the phase under test starts away from the baseline's")
-        dt_this = result["dt"][0] - baseline["dt"][0]
-        dt_next = result["dt"][1] - baseline["dt"][1]
-        found[key] = {"this": dt_this, "next": dt_next, "carried": carried_fraction(dt_this, dt_next)}
+        point, kind, sign = key
+        data, found = read_phases(folder, point[0], 0)
+        start, end = baselines[point][kind][0][1:]
+        index = locate(found, start, ALIGN * (end - start))
+        under_test = found[index:index + FOLLOWING + 1]
+        if len(under_test) < FOLLOWING + 1:
+            raise runs.DesignError(f"{folder}: fewer than {FOLLOWING} whole phases after the one with vD")
+        measured[key] = skews(data["time"], data, point[0].vdd, under_test)
 
-    return runs.write_result("carried", report(baselines, found, variants, blocks))
+    found = {}
+    for point, chosen in baselines.items():
+        for kind in chosen:
+            plus, minus = measured[(point, kind, "plus")], measured[(point, kind, "minus")]
+            found[(point, kind)] = {
+                "moved": plus[0] - minus[0],
+                "fractions": fractions(plus, minus),
+                "period": chosen[kind][2][1] - chosen[kind][0][1],
+            }
+    return runs.write_result("carried", report(points, found, blocks))
 
 
-def report(baselines, found, variants, blocks):
+def report(points, found, blocks):
     rows = []
     missed = 0
-    for corner in runs.CORNERS:
-        for variant in variants:
-            baseline = baselines[(corner, variant)]
-            start, off, end = baseline["edges"]
-            for vd in VD:
-                result = found[(corner, variant, vd)]
-                met = abs(result["carried"]) <= CARRIED_BUDGET
-                if variant == "equaliser":
-                    missed += not met
-                rows.append(
-                    [
-                        corner.name,
-                        variant,
-                        f"{vd * 1e3:+.0f} mV",
-                        runs.engineering(end - start, "s"),
-                        runs.engineering(result["this"], "s"),
-                        runs.engineering(result["next"], "s"),
-                        f"{result['carried']:+.3f}",
-                        "met" if met else "missed",
-                    ]
-                )
-    header = ["Corner", "Core", "vD", "Period", "dt this phase", "dt next phase", "Carried",
-              f"abs(Carried) <= {CARRIED_BUDGET:g}"]
+    for corner, level in points:
+        for kind in KINDS:
+            result = found[((corner, level), kind)]
+            largest = worst(result["fractions"])
+            met = abs(largest) <= CARRIED_TARGET
+            missed += not met
+            rows.append(
+                [corner.name, f"{level:.0%}", f"pull-{kind}", runs.engineering(result["period"], "s"),
+                 runs.engineering(result["moved"], "s")]
+                + [f"{value:+.3f}" for value in result["fractions"]]
+                + [f"{largest:+.3f}", "met" if met else "missed"]
+            )
+    header = ["Corner", "Level", "Phase with vD", "Period", "dt with vD", "Next", "Second", "Third", "Worst",
+              f"abs(Worst) <= {CARRIED_TARGET:g}"]
     verdict = (
-        "With the equaliser the carried fraction meets the budget at every corner."
+        "The carried fraction meets the target in every case."
         if not missed
-        else f"With the equaliser the carried fraction misses the budget in {missed} of "
-        f"{len(runs.CORNERS) * len(VD)} runs."
+        else f"The carried fraction misses the target in {missed} of {len(rows)} cases."
     )
     text = [
         "# Carried MUL difference",
         "",
-        "rotor_ota runs open loop with INP and INN from sources at VDD/2 and OUT free. After "
-        f"{SETTLE} whole periods a differential input vD = INP - INN is switched on at the PD fall that starts a "
-        "pull-up phase and off at the PD rise that ends it. The PD edges come from a first run with vD = 0, and "
-        "dt is the difference of the MULBP and MULBN crossings of VDD/2 less that of the first run. dt is counted "
-        "positive when it acts like a positive vD (MULN first going up, MULP first going down). The carried "
-        "fraction is dt in the next phase, where vD is zero again, over dt in the phase with vD, sign kept. A "
-        "positive fraction means the next phase integrates the old input a second time. The budget is a "
-        f"magnitude of {CARRIED_BUDGET:g}. {verdict}",
+        "rotor_ota runs free with its equaliser, INP and INN from sources at the level, OUT held at the level and "
+        "EN from a sky130_fd_sc_hd__clkinv_16 through 10 kohm. A first run with no input finds the PD edges. Then "
+        f"a differential input vD = INP - INN of +{VD * 1e3:g} mV and, in a second run, -{VD * 1e3:g} mV is "
+        "switched on at the PD edge that starts a phase and off at the edge that ends it, once in a pull-up "
+        f"phase and once in a pull-down phase, each after at least {SETTLE} PD edges.",
         "",
-        "The no equaliser rows use a copy of the netlist with the equaliser's EQ input tied to VSS. The step that "
-        "removes vD couples into MUL through the input devices' gate capacitance and is part of dt in the next "
-        "phase.",
+        "dt is the MULBP to MULBN skew of a phase with +vD less that with -vD, so whatever the core does with no "
+        "input drops out. It counts positive when it acts like a positive vD (MULN first going up, MULP first "
+        f"going down). The carried fraction of each of the next {FOLLOWING} phases is its dt over the dt of the "
+        "phase with vD, sign kept, and a positive fraction means that phase integrates the old input again. The "
+        "second phase is of the same kind as the one with vD, where a mirror gate held between its phases would "
+        f"show. The target is a magnitude of {CARRIED_TARGET:g} for the worst of the three. {verdict}",
+        "",
+        "The step that removes vD couples into MUL through the input devices' gate capacitance and is part of dt "
+        "in the next phase.",
         "",
         runs.markdown_table(header, rows),
         "",

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """DC output shift of the follower between a 100 kohm and a 1 ohm source, from the C-elements' kickback."""
 
+import core
 import runs
 from measure import load_wrdata, peak_to_peak, whole_periods, window_mean
 
@@ -10,9 +11,9 @@ SHIFT_BUDGET = 0.3e-3
 TOLERANCE = 0.03e-3  # of the shift, between the last two windows
 CLOAD = 15e-12
 
-# The loop period is about 3 us at tt, 150 us at ss and 0.3 us at ff, so every window holds several periods.
-STOP = {"tt": 200e-6, "ss": 3e-3, "ff": 100e-6}
-WINDOW = {"tt": 45e-6, "ss": 1.2e-3, "ff": 10e-6}
+# The loop period is about 0.8 us at tt, 13 us at ss and 0.18 us at ff, so every window holds ten periods or more.
+STOP = {"tt": 40e-6, "ss": 420e-6, "ff": 8e-6}
+WINDOW = {"tt": 10e-6, "ss": 135e-6, "ff": 2e-6}
 STEPS = 40000
 
 NAMES = ["v(src)", "v(inp)", "v(out)", "v(xdut.xota.pd)"]
@@ -22,20 +23,9 @@ class NotFound(Exception):
     pass
 
 
-class FollowerRun(runs.Run):
-    """A design run on rotor_follower, which includes rotor_ota itself."""
-
-    def top_deck(self, library):
-        text = super().top_deck(library)
-        ota = f".include {self.blocks / 'rotor_ota.spice'}\n"
-        if text.count(ota) != 1:
-            raise runs.DesignError("the top deck does not include rotor_ota exactly once")
-        return text.replace(ota, f".include {self.blocks / 'rotor_follower.spice'}\n")
-
-
 def make_run(corner, source, blocks):
     stop = STOP[corner.name]
-    return FollowerRun(
+    return core.FollowerRun(
         name=f"{corner.name}_{source}",
         deck="kickback",
         corner=corner,
@@ -163,7 +153,8 @@ def report(found, blocks):
         "The C-elements' input devices put charge into INP at every swap, and with a resistive source that charge "
         "moves INP while the ramps compare it with OUT. The bench runs rotor_follower with its input at VDD/2 "
         f"through a source resistance of 100 kohm or 1 ohm (for the ideal source) and a {CLOAD * 1e12:g} pF hold "
-        "node started at the input, EN high from the start and both C-elements starting a pull-up phase. The error "
+        "node started at the input, EN high from the start (a sky130_fd_sc_hd__clkinv_16 through 10 kohm, as in the "
+        "benches) and both C-elements starting a pull-up phase. The error "
         "is OUT less the source voltage, averaged over the whole PD periods (rising edges of PD) in the last "
         "window of the run. The shift is the 100 kohm error less the 1 ohm error, and its budget is a magnitude "
         f"below {SHIFT_BUDGET * 1e3:g} mV. {verdict}",

@@ -9,6 +9,7 @@ CASES = ROOT / "tests" / "cases" / "design"
 sys.path.insert(0, str(ROOT / "design"))
 
 import carried  # noqa: E402
+import core  # noqa: E402
 import runs  # noqa: E402
 import slopes  # noqa: E402
 import tdelay  # noqa: E402
@@ -107,14 +108,6 @@ def test_wire_load_not_understood_raises():
         runs.wire_loads(".subckt rotor_ota VDD VSS EN INP INN OUT\n.ends rotor_ota\n")
 
 
-def test_equaliser_tied_low_once():
-    text = (CASES / "rotor_ota_wires.spice").read_text()
-    tied, count = carried.tie_equaliser_low(text)
-    assert count == 1
-    assert "Xeq VDD VSS VSS MULP MULN equaliser\n" in tied
-    assert tied.replace("Xeq VDD VSS VSS", "Xeq VDD VSS EQ") == text
-
-
 def test_fingerprint_follows_the_contents(tmp_path):
     (tmp_path / "a.spice").write_text("* one\n")
     first = runs.fingerprint(tmp_path)
@@ -137,11 +130,11 @@ def test_log_checks():
 
 def test_input_sense_follows_the_phase():
     # positive vD: MULN first going up, MULP first going down, both count positive
-    assert carried.input_sense(5e-9, 2e-9, "rise") == pytest.approx(3e-9)
-    assert carried.input_sense(2e-9, 5e-9, "fall") == pytest.approx(3e-9)
-    assert carried.input_sense(2e-9, 5e-9, "rise") == pytest.approx(-3e-9)
+    assert core.input_sense(5e-9, 2e-9, "rise") == pytest.approx(3e-9)
+    assert core.input_sense(2e-9, 5e-9, "fall") == pytest.approx(3e-9)
+    assert core.input_sense(2e-9, 5e-9, "rise") == pytest.approx(-3e-9)
     with pytest.raises(runs.DesignError):
-        carried.input_sense(1.0, 2.0, "up")
+        core.input_sense(1.0, 2.0, "up")
 
 
 @pytest.mark.parametrize(
@@ -155,42 +148,6 @@ def test_carried_fraction_keeps_the_sign(this, following, fraction):
 def test_carried_fraction_refuses_bad_input(this, following):
     with pytest.raises(runs.DesignError):
         carried.carried_fraction(this, following)
-
-
-def pd_wave(falls, rises, stop, vdd=0.5):
-    """PD as a PWL with 1 ns edges centred on the given times, starting high."""
-    time, value = [0.0], [vdd]
-    for edge, level in sorted([(t, 0.0) for t in falls] + [(t, vdd) for t in rises]):
-        time += [edge - 0.5e-9, edge + 0.5e-9]
-        value += [value[-1], level]
-    time.append(stop)
-    value.append(value[-1])
-    return np.array(time), np.array(value)
-
-
-def test_phase_edges_and_differences():
-    vdd = 0.5
-    falls, rises = [1e-6, 3e-6, 5e-6], [2e-6, 4e-6]
-    time, pd = pd_wave(falls, rises, 6e-6)
-    assert carried.phase_edges(time, pd, vdd, 1) == pytest.approx((3e-6, 4e-6, 5e-6))
-    assert carried.phase_edges(time, pd, vdd, 2) is None
-
-    # pull-up: MULBP falls 30 ns after MULBN (positive sense); pull-down: MULBP rises 10 ns first (positive sense)
-    grid = np.linspace(0, 6e-6, 60001)
-
-    def step(times_and_levels):
-        wave = np.full_like(grid, vdd)
-        for at, level in times_and_levels:
-            wave[grid >= at] = level
-        return wave
-
-    data = {
-        "v(xota.mulbp)": step([(3.53e-6, 0.0), (4.50e-6, vdd)]),
-        "v(xota.mulbn)": step([(3.50e-6, 0.0), (4.51e-6, vdd)]),
-    }
-    up, down = carried.phase_differences(grid, data, vdd, (3e-6, 4e-6, 5e-6))
-    assert up == pytest.approx(30e-9, abs=0.2e-9)
-    assert down == pytest.approx(10e-9, abs=0.2e-9)
 
 
 # t_D

@@ -25,26 +25,47 @@ def test_charge_of_a_known_pulse_less_its_baseline():
     assert pulse_loss.pulse_charge(time, current, 5e-9, 35e-9, 2e-9) == pytest.approx(10e-15, rel=1e-9)
 
 
-def test_slot_pulse_reads_dt_and_charge_of_one_slot():
+def test_slot_pulse_reads_the_rising_pair_of_a_slot():
     slot = 800e-9
     time = np.linspace(0, slot, 8001)
     lead = np.interp(time, [0, 300e-9, 302e-9, slot], [0, 0, 0.5, 0.5])
     lag = np.interp(time, [0, 330e-9, 332e-9, slot], [0, 0, 0.5, 0.5])
     # 1 uA from 310 to 340 ns, 1 nA of leakage throughout
     current = 1e-9 + np.interp(time, [0, 310e-9, 310.1e-9, 340e-9, 340.1e-9, slot], [0, 0, 1e-6, 1e-6, 0, 0])
-    dt, charge, tail = pulse_loss.slot_pulse(time, lead, lag, current, 0.25, 0.0, slot)
+    dt, charge, tail = pulse_loss.slot_pulse(time, lead, lag, current, 0.25, 0.0, slot, "rise")
     assert dt == pytest.approx(30e-9, rel=1e-6)
     assert charge == pytest.approx(30e-15, rel=1e-3)
     assert tail == pytest.approx(0.0, abs=1e-15)
 
 
-def test_slot_pulse_refuses_a_mulb_that_falls_inside_the_window():
+def test_slot_pulse_reads_the_falling_pair_in_the_second_window():
+    # one slot from 800 ns: rising pair at 150 and 160 ns into it, falling pair at 540 and 560 ns
+    slot, start = 800e-9, 800e-9
+    time = np.linspace(0, 2 * slot, 16001)
+    times = [0, start + 150e-9, start + 151e-9, start + 540e-9, start + 541e-9, 2 * slot]
+    lead = np.interp(time, times, [0, 0, 0.5, 0.5, 0, 0])
+    lag = np.interp(time, [value + (10e-9 if 0 < index < 3 else 20e-9 if index in (3, 4) else 0)
+                           for index, value in enumerate(times)], [0, 0, 0.5, 0.5, 0, 0])
+    # a pulse in the rising window that the falling window must leave out, and 2 uA for 20 ns after the fall
+    current = (np.interp(time, [0, start + 150e-9, start + 150.1e-9, start + 160e-9, start + 160.1e-9, 2 * slot],
+                         [0, 0, 5e-6, 5e-6, 0, 0])
+               + np.interp(time, [0, start + 541e-9, start + 541.1e-9, start + 561e-9, start + 561.1e-9, 2 * slot],
+                           [0, 0, 2e-6, 2e-6, 0, 0]))
+    dt, charge, _ = pulse_loss.slot_pulse(time, lead, lag, current, 0.25, start, slot, "fall")
+    assert dt == pytest.approx(20e-9, rel=1e-6)
+    assert charge == pytest.approx(40e-15, rel=1e-3)
+    dt, charge, _ = pulse_loss.slot_pulse(time, lead, lag, current, 0.25, start, slot, "rise")
+    assert dt == pytest.approx(10e-9, rel=1e-6)
+    assert charge == pytest.approx(50e-15, rel=1e-3)
+
+
+def test_slot_pulse_refuses_a_mulb_that_turns_back_inside_the_window():
     slot = 800e-9
     time = np.linspace(0, slot, 8001)
     lead = np.interp(time, [0, 300e-9, 302e-9, 400e-9, 402e-9, slot], [0, 0, 0.5, 0.5, 0, 0])
     lag = np.interp(time, [0, 330e-9, 332e-9, slot], [0, 0, 0.5, 0.5])
-    with pytest.raises(runs.DesignError, match="falls inside"):
-        pulse_loss.slot_pulse(time, lead, lag, np.zeros_like(time), 0.25, 0.0, slot)
+    with pytest.raises(runs.DesignError, match="other way"):
+        pulse_loss.slot_pulse(time, lead, lag, np.zeros_like(time), 0.25, 0.0, slot, "rise")
 
 
 # pulse-loss width
@@ -100,26 +121,32 @@ def test_loss_width_refuses_bad_input(dt, charge, current):
         pulse_loss.loss_width(dt, charge, current)
 
 
-def test_dead_zone_of_known_numbers():
-    assert pulse_loss.dead_zone(10e-9, 100e-9) == pytest.approx(4e-3)
+def test_ramp_window_of_known_numbers():
+    # 2 ns at G = 20 /V: 2e-9 / (20 x 0.5 mV) = 200 ns, and 0.8 x 15 pF / (20 x 1 uA) = 600 ns
+    low, high = pulse_loss.ramp_window(2e-9, 20.0, 1e-6)
+    assert low == pytest.approx(200e-9, rel=1e-9)
+    assert high == pytest.approx(600e-9, rel=1e-9)
+    assert pulse_loss.ramp_window(2e-9, -3.0, 1e-6) is None
+    assert pulse_loss.ramp_window(2e-9, 0.0, 1e-6) is None
     with pytest.raises(runs.DesignError):
-        pulse_loss.dead_zone(10e-9, 0.0)
+        pulse_loss.ramp_window(0.0, 20.0, 1e-6)
 
 
-def test_ramps_are_the_shorter_t_d():
-    ramps = pulse_loss.read_ramps(NETLIST, CASES / "tdelay_good.csv")
-    assert ramps == pytest.approx({"tt": 1.0e-07, "ss": 1.1e-06, "ff": 2.6e-08})
+def test_q_target_is_six_femtocoulomb():
+    assert pulse_loss.Q_TARGET == pytest.approx(6e-15, rel=1e-12)
 
 
-@pytest.mark.parametrize("name", ["tdelay_missing_corner.csv", "tdelay_not_a_number.csv", "no_such_file.csv"])
-def test_bad_tdelay_csv_raises(name):
-    with pytest.raises(runs.DesignError):
-        pulse_loss.read_ramps(NETLIST, CASES / name)
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_width_takes_the_widest_in_either_order(order):
+    cases = [(("raise", "pull-up"), 3e-9), (("lower", "pull-down"), 7e-9), (("raise", "pull-down"), 5e-9)]
+    width, case = pulse_loss.worst_width(dict(cases[::order]))
+    assert width == pytest.approx(7e-9)
+    assert case == ("lower", "pull-down")
 
 
-def test_tdelay_csv_of_other_blocks_raises():
-    with pytest.raises(runs.DesignError, match="not the present"):
-        pulse_loss.read_ramps("ba9876543210", CASES / "tdelay_good.csv")
+def test_worst_width_with_a_missing_case_is_not_found():
+    with pytest.raises(pulse_loss.NotFound, match="lower pull-up"):
+        pulse_loss.worst_width({("raise", "pull-up"): 3e-9, ("lower", "pull-up"): "the charge stays below"})
 
 
 # kickback

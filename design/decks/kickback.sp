@@ -1,9 +1,13 @@
 * rotor_follower at mid-supply from a resistive source, kickback into INP
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.5 rsource=100k cload=15p
 
-* enable high from the start, so it can't overwrite the presets
 vdd vdd 0 {vdd}
-ben en 0 v=v(vdd)
+
+* EN from the kit's strongest inverter, high from the start so it can't overwrite the presets
+venable enable_source 0 0
+renable enable_source enable_in 10k
+xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__clkinv_16
 
 vsource src 0 {vdd/2}
 rsource src inp {rsource}

@@ -1,48 +1,31 @@
-* C-element slopes at one input level, pull-up and pull-down
-.param vdd=0.5 level=0.5 cmul=1f cmulb=1.5f
+* free-running follower at one input level, MUL ramps and PD
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param vdd=0.5 level=0.5 cload=15p
 
 vdd vdd 0 {vdd}
-vin in 0 {level*vdd}
-vhigh high 0 {vdd}
 
-* pull-up pair, PD held low, MUL starting at VSS
-xcepu vdd 0 in in 0 mulpu c_element
-xcenu vdd 0 in in 0 mulnu c_element
-xtipu vdd 0 mulpu mulbpu trip_inverter
-xtinu vdd 0 mulnu mulbnu trip_inverter
-xequ vdd 0 0 mulpu mulnu equaliser
-cmulpu mulpu 0 {cmul}
-cmulnu mulnu 0 {cmul}
-cmulbpu mulbpu 0 {cmulb}
-cmulbnu mulbnu 0 {cmulb}
+* EN from the kit's strongest inverter, high from the start so it can't overwrite the presets
+venable enable_source 0 0
+renable enable_source enable_in 10k
+xenable enable_in 0 0 vdd vdd en sky130_fd_sc_hd__clkinv_16
 
-* pull-down pair, PD held high, MUL starting at VDD
-xcepd vdd 0 in in high mulpd c_element
-xcend vdd 0 in in high mulnd c_element
-xtipd vdd 0 mulpd mulbpd trip_inverter
-xtind vdd 0 mulnd mulbnd trip_inverter
-xeqd vdd 0 0 mulpd mulnd equaliser
-cmulpd mulpd 0 {cmul}
-cmulnd mulnd 0 {cmul}
-cmulbpd mulbpd 0 {cmulb}
-cmulbnd mulbnd 0 {cmulb}
+vsource src 0 {level*vdd}
+rsource src inp 100k
+cload out 0 {cload}
+xdut vdd 0 en inp out rotor_follower
 
-* trip point of a lone trip inverter
-vfraction fraction 0 0
-etrip tin 0 fraction 0 {vdd}
-xtrip vdd 0 tin tout trip_inverter
+* hold node at the input, both C-elements starting a pull-up from VSS
+.ic v(out)={level*vdd}
+.ic v(xdut.xota.mulp)=0 v(xdut.xota.muln)=0 v(xdut.xota.pd)=0
 
-.ic v(mulpu)=0 v(mulnu)=0 v(mulpd)={vdd} v(mulnd)={vdd}
-.save v(mulpu) v(mulpd) v(tout) v(tin)
+.save v(xdut.xota.pd) v(xdut.xota.mulp) v(xdut.xota.muln) v(xdut.xota.mulbp) v(xdut.xota.mulbn)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vfraction 0 1 0.0005
-wrdata trip.txt v(tin) v(tout)
 tran $tmax $tstop 0 $tmax
-wrdata ramps.txt v(mulpu) v(mulpd)
+wrdata follower.txt v(xdut.xota.pd) v(xdut.xota.mulp) v(xdut.xota.muln) v(xdut.xota.mulbp) v(xdut.xota.mulbn)
 echo design deck finished
 quit
 .endc
