@@ -9,12 +9,14 @@ import tdelay
 from measure import crossings, load_wrdata, window_mean
 
 SLOTS = 16  # dt values a run, one slot each, as in the deck
-SLOT = {"tt": 1e-6, "ss": 30e-6, "ff": 150e-9}
+SLOT = {"tt": 1e-6, "ss": 12e-6, "ff": 150e-9}
 STEPS_PER_SLOT = 8000
 EDGE = 1e-3  # of the slot, input edge of the trip inverters
 
-# The first sweep spans a fifth of the slot, the second 2.5 times the widest loss found in the first.
+# The first sweep runs in equal ratios from a thousandth of a fifth of the slot up to that fifth, and the
+# second in equal steps up to 2.5 times the widest loss found in the first.
 FIRST_SPAN = 0.2
+FIRST_RANGE = 1e3
 SECOND_SPAN = 2.5
 
 HALF = 0.5
@@ -110,6 +112,10 @@ def sweep(step):
     return [(index + 0.5) * step for index in range(SLOTS)]
 
 
+def geometric_sweep(top, extent=FIRST_RANGE):
+    return [top * extent ** ((index - SLOTS + 1) / (SLOTS - 1)) for index in range(SLOTS)]
+
+
 def make_run(corner, delays, loads, blocks, name):
     slot = SLOT[corner.name]
     if max(delays) > slot / 4:
@@ -201,8 +207,8 @@ def body(library, run_dir, blocks):
     small = {corner: {path: drive[corner.name]["ion"][(device, 0.5)] for path, device in SMALL.items()}
              for corner in runs.CORNERS}
 
-    # coarse sweep over a fifth of the slot
-    first = {corner: sweep(FIRST_SPAN * SLOT[corner.name] / SLOTS) for corner in runs.CORNERS}
+    # coarse sweep up to a fifth of the slot
+    first = {corner: geometric_sweep(FIRST_SPAN * SLOT[corner.name]) for corner in runs.CORNERS}
     batch = [(corner, make_run(corner, first[corner], loads, blocks, f"{corner.name}_coarse")) for corner in first]
     folders = runs.run_all([run for _, run in batch], library, run_dir)
     coarse = {corner: widths(measure(folder, corner, small[corner])) for (corner, _), folder in zip(batch, folders)}
@@ -310,8 +316,8 @@ def report(results, drive, ramps, blocks):
         "Every pulse reaches OUT first through the small devices (MPOS, MNOS), and the large ones join only "
         "longer pulses, so the pulse-loss width w is the dt above which the charge stays at or above half of "
         "the small device's I_ON x dt, with I_ON from the tdelay run at OUT = 50%. It is found by a coarse "
-        f"sweep of dt over a fifth of the slot and then a fine one of {SLOTS} points up to {SECOND_SPAN:g} times "
-        "the widest coarse width.",
+        f"sweep of {SLOTS} dt in equal ratios over {FIRST_RANGE:g} to 1 up to a fifth of the slot, and then a fine "
+        f"one of {SLOTS} points in equal steps up to {SECOND_SPAN:g} times the widest coarse width.",
         "",
         runs.markdown_table(["Corner", "Path", "Phase", "I_ON small device", "w"], width_rows),
         "",

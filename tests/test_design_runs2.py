@@ -222,3 +222,11 @@ def test_curve_point_keeps_the_sign_but_not_a_negative_zero():
     assert pulse_loss.curve_point(10e-9, -3e-15, 1e-6) == "10 ns: -0.30"
     assert pulse_loss.curve_point(10e-9, 5e-15, 1e-6) == "10 ns: 0.50"
     assert pulse_loss.curve_point(-1e-9, 0.0, 1e-6) == "-1 ns: -"
+
+
+def test_coarse_sweep_spans_a_thousand_to_one_in_equal_ratios():
+    values = pulse_loss.geometric_sweep(2e-7)
+    assert len(values) == pulse_loss.SLOTS
+    assert values[-1] == pytest.approx(2e-7, rel=1e-12)
+    assert values[0] == pytest.approx(2e-10, rel=1e-12)
+    assert np.diff(np.log(values)) == pytest.approx(np.full(len(values) - 1, np.log(1e3) / 15), rel=1e-9)
