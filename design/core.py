@@ -5,9 +5,6 @@ import numpy as np
 import runs
 from measure import crossings
 
-# a follower deck, EN from the kit inverter like the benches
-KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
 
 class FollowerRun(runs.Run):
     """A design run on rotor_follower, which includes rotor_ota itself."""
