@@ -84,3 +84,18 @@ These attempts changed the input stage and the loop timing to bring the ss loop 
      - Periods 6.4 to 11 us at ss, but 690 to 760 nA from the supply at tt (345 to 380 nW, above the power row). Not kept.
 
 The ss period stays above what the benches' windows hold in every attempt, so the gbw, overshoot, stability, static_error, psrr, ripple, follow and startup rows give no figure at ss. The two limits are the sense stage of the trip chain, which carries about 0.5 nA near its trip point at ss, and the nfet-driven edges of the MCswap driver, both 15 to 20 times slower at ss than at tt while the power row caps the tt speed.
+
+Follower error at ff
+--------------------
+
+At ff the first cut's follower rests 51.3 mV off at 10% of supply (signoff run of the CI configuration), because its smallest charge packet is large and the output pfet's leakage drives OUT across the dead zone (finding R12).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - The revision's two-speed output stage (small devices for every pulse, large ones turned on late through a weak nfet L 4) in place of the first cut's
+     - 77.3 mV at 10% and 15.8 mV at 50% of supply at ff, and not settled at 90%; 4.07 mV and 37.1 nW at tt (level bench through ``signoff sim signoff/rotor_follower.toml level`` at tt and ff on a copy of the project). Not kept.
