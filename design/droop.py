@@ -39,7 +39,7 @@ def read_measures(log_text, where):
 
 
 def droop(values):
-    """Droop rate in V/s (positive when OUT rises) and the power drawn from the supply in W."""
+    """Droop rate in V/s (positive when OUT rises) and the current drawn from the supply in A."""
     rate = (values["out_stop"] - values["out_start"]) / (STOP - START)
     return rate, -values["supply_current"]
 
