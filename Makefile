@@ -3,21 +3,37 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := level step static offset supply ripple startup
 # extra flags for signoff sim, such as -j 2 on a shared machine
 SIMFLAGS ?=
+export PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff typical tables design mismatch_200 crossings budget plots clean
+.PHONY: test pytest signoff layout layout_png typical tables design mismatch_200 crossings budget plots clean
 
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+layout: build/layout/rotor_ota.gds
+
+# Magic returns 0 after a script error, so the old GDS goes first and the new one must exist.
+build/layout/rotor_ota.gds: layout/rotor_ota.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rotor_ota.tcl </dev/null >build/layout/rotor_ota.log 2>&1
+	@test -s $@ || { tail -20 build/layout/rotor_ota.log; exit 1; }
+	@grep "^rotor_ota:" build/layout/rotor_ota.log
+
+layout_png: build/layout/rotor_ota.gds
+	$(KLAYOUT_PYTHON) doc/layout_png.py
 
 # signoff sim exits 1 for a missed row as well as for a run that failed, so each
 # bench's output is read: a run line that holds no figures, or a row that was not
