@@ -101,15 +101,15 @@ set decoder_row {
 # Tracks of each channel, first one nearest the row above. Nets in one {} share a track.
 # In a middle channel a pfet gate net must lie above the nfet gate net of its slot.
 set channels {
-    top1 {VDD {tip.n1 tin.n1} {tip.n2 tin.n2} {MULBP MULBN} {cep.up cen.up} MULP MULN {cep.down cen.down}}
-    mid1 {{tip.n1 tin.n1} {tip.n2 tin.n2} {MULP MULN} PD INP INN eq.EQB EQ}
-    bot1 {{cep.down cen.down} MULP MULN {cep.up cen.up} {MULBP MULBN} {tip.n2 tin.n2} {tip.n1 tin.n1} VSS}
-    top2 {VDD sw.ENB sw.X sw.XN sw.d1 PD sw.PDB sw.e1 sw.EQB EQ eq.EQB}
-    mid2 {EN MULBP MULBN sw.ENB sw.X sw.XN VSS VDD sw.d1 PD sw.PDB sw.EQB EQ}
-    bot2 {eq.EQB EQ sw.e2 sw.EQB sw.PDB PD sw.d1 sw.XN sw.X sw.ENB VSS}
-    top3 {VDD dec.MULBPN dec.MULBNN dec.ENB UPB DN OUT}
-    mid3 {EN MULBP MULBN dec.MULBNN dec.ENB UPB DN}
-    bot3 {OUT DN UPB dec.ENB dec.MULBNN dec.MULBPN VSS}
+    top1 {VDD {tip.n1 MULBP cep.up tin.n1 MULBN cen.up} {tip.n2 cep.down tin.n2 cen.down} MULP MULN}
+    mid1 {{tip.n1 INP tin.n1} {tip.n2 INN tin.n2} {MULP MULN} PD eq.EQB EQ}
+    bot1 {MULP MULN {tip.n2 cep.up tin.n2 cen.up} {tip.n1 MULBP cep.down tin.n1 MULBN cen.down} VSS}
+    top2 {VDD {sw.ENB sw.X sw.d1 sw.PDB sw.e1} {sw.XN sw.EQB} PD EQ eq.EQB}
+    mid2 {{EN sw.X sw.EQB} sw.XN sw.ENB MULBN PD {MULBP sw.d1 sw.PDB} VSS VDD EQ}
+    bot2 {eq.EQB EQ PD {sw.X sw.e2} {sw.ENB sw.XN sw.d1 sw.PDB sw.EQB} VSS}
+    top3 {VDD {dec.ENB dec.MULBPN dec.MULBNN UPB OUT} DN}
+    mid3 {MULBP MULBN dec.ENB dec.MULBNN UPB {EN DN}}
+    bot3 {UPB {dec.ENB dec.MULBPN dec.MULBNN DN OUT} VSS}
 }
 
 # Vertical metal3 risers join a net's tracks in different channels.
@@ -528,9 +528,7 @@ foreach index {1 2 3} {
 set vdd_x(l) [expr {$xmin - 1.2}]
 set vss_x(l) [expr {$xmin - 1.9}]
 set vdd_x(r) [expr {$xmax + 1.2}]
-# the MIM sits between the right supply risers, 1.5 um clear of other metal3 (capm.11)
-set mim_x [expr {$vdd_x(r) + 0.17 + 1.5 + 1.93}]
-set vss_x(r) [expr {$mim_x + 1.93 + 1.5 + 0.17}]
+set vss_x(r) [expr {$xmax + 1.9}]
 dict set risers VDD [list $vdd_x(l) $vdd_x(r)]
 dict set risers VSS [list $vss_x(l) $vss_x(r)]
 
@@ -574,6 +572,15 @@ proc place_x {place} {
     return [expr {[pad_x $name $pad] + $dx}]
 }
 
+# a net on more than one channel needs a riser
+set seen {}
+dict for {channel tracks} $channels {
+    foreach net [concat {*}$tracks] { dict lappend seen $net $channel }
+}
+dict for {net where} $seen {
+    if {[llength $where] > 1 && ![dict exists $risers $net]} { error "net $net is on $where but has no riser" }
+}
+
 set riser_spans {}
 dict for {net places} $risers {
     set ys {}
@@ -595,17 +602,13 @@ dict for {net places} $risers {
 }
 
 # risers of different nets must clear each other
-if {[info exists ::env(LAYOUT_DEBUG)]} {
-    foreach r $riser_spans { puts "RISER $r" }
-    foreach k [lsort [array names dev *,x]] { puts "DEV $k $dev($k) [pad_x [lindex [split $k ,] 0] l] [pad_x [lindex [split $k ,] 0] r]" }
-}
 foreach a $riser_spans {
     foreach b $riser_spans {
         lassign $a na xa ta ba
         lassign $b nb xb tb bb
         if {$na eq $nb || abs($xa - $xb) >= 0.64} continue
         if {$ta + 0.3 < $bb - 0.3 || $tb + 0.3 < $ba - 0.3} continue
-        puts "CONFLICT risers $na and $nb at [format %.2f $xa] [format %.2f $xb]"
+        error "risers $na and $nb are [format %.2f [expr {abs($xa - $xb)}]] um apart"
     }
 }
 
@@ -638,18 +641,23 @@ dict for {channel tracks} $channels {
     }
 }
 
-# MIM capacitor for t_D beside the driver rows, both plates reached on metal4:
-# the top plate from the sw.d1 riser, the bottom plate from the VSS riser
+# MIM capacitor for t_D in the free corner right of the decoder rows, clear of other metal3 by
+# 1.5 um (capm.11). Both plates are reached on metal4: the top plate from the sw.d1 riser level
+# with the driver's pfet row, where that riser has no via2, and the bottom plate from the VSS riser.
 set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$mim]
-# level with the pfet row, where the riser has no via2
-set mim_y [expr {$pbottom(2) + 0.21}]
+set mim_x [expr {$vdd_x(r) - 0.17 - 1.5 - 1.93 - 0.5}]
+set mim_y [expr {$ntop_y(3) - 1.2}]
 box values 0 0 0 0
 set inst [getcell $mim_cell child 0 0 parent [um $mim_x] [um $mim_y]]
 select cell $inst
 identify sw_CD
 set d1_x [place_x [lindex [dict get $risers sw.d1] 0]]
-rect metal4 [expr {$d1_x - 0.2}] [expr {$mim_y - 0.2}] [expr {$mim_x - 0.7}] [expr {$mim_y + 0.2}]
-square via3 $d1_x $mim_y 0.32
+set d1_y [expr {$pbottom(2) + 0.21}]
+set bend_x [expr {$mim_x - 1.0}]
+rect metal4 [expr {$bend_x - 0.2}] [expr {$mim_y - 0.2}] [expr {$mim_x - 0.7}] [expr {$mim_y + 0.2}]
+rect metal4 [expr {$bend_x - 0.2}] [expr {$mim_y - 0.2}] [expr {$bend_x + 0.2}] [expr {$d1_y + 0.2}]
+rect metal4 [expr {$d1_x - 0.2}] [expr {$d1_y - 0.2}] [expr {$bend_x + 0.2}] [expr {$d1_y + 0.2}]
+square via3 $d1_x $d1_y 0.32
 rect metal4 [expr {$mim_x + 1.6}] [expr {$mim_y - 0.2}] [expr {$vss_x(r) + 0.2}] [expr {$mim_y + 0.2}]
 square via3 $vss_x(r) $mim_y 0.32
 
