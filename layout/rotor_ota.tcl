@@ -143,10 +143,11 @@ set risers {
 
 set ports {VDD VSS EN INP INN OUT}
 
-# rules in um
+# spacings in um: diffusion gap between slots, track pitch, first track to channel edge
 set gap 0.5
 set pitch 0.6
 set edge 0.5
+# gate to poly contact centre, as the generators draw it
 set g2pc_p 0.32
 set g2pc_n 0.275
 
@@ -220,7 +221,7 @@ proc mirror_net {net} {
     return $net
 }
 
-# Build the slot list of one row pair as {x pfet nfet} with x the slot centre.
+# a slot is as wide as its longer device's diffusion
 proc slot_width {entry} {
     global dev
     set width 0
@@ -249,6 +250,7 @@ proc split_entries {entries} {
     return $slots
 }
 
+# slots of one row as {x pfet nfet}, x the slot centre
 proc place_slots {slots x0} {
     global gap
     set placed {}
