@@ -411,7 +411,6 @@ foreach index {1 2 3} {
             set inst [getcell $cell child $cx $cy parent [um $x] [um $yc]]
             select cell $inst
             identify [string map {. _} $name]
-            set dev($name,pair) $index
             set dev($name,x) $x
             set dev($name,yc) $yc
             set dev($name,gy) $gy
