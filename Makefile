@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff layout layout_png typical tables design mismatch_200 crossings budget plots clean
+.PHONY: test pytest signoff layout extracted layout_png typical tables design mismatch_200 crossings budget plots clean
 
 test: pytest signoff
 
@@ -32,13 +32,19 @@ build/layout/rotor_ota.gds: layout/rotor_ota.tcl
 	@test -s $@ || { tail -20 build/layout/rotor_ota.log; exit 1; }
 	@grep "^rotor_ota:" build/layout/rotor_ota.log
 
+# the flat netlist with wiring capacitance, for the design runs
+extracted: build/extracted/rotor_ota.spice
+
+build/extracted/rotor_ota.spice: build/layout/rotor_ota.gds blocks/rotor_ota.spice
+	signoff extract signoff/rotor_ota.toml rotor_ota
+
 layout_png: build/layout/rotor_ota.gds
 	$(KLAYOUT_PYTHON) doc/layout_png.py
 
 # signoff sim exits 1 for a missed row as well as for a run that failed, so each
 # bench's output is read: a run line that holds no figures, or a row that was not
 # measured, means that the bench could not run.
-typical:
+typical: layout
 	@mkdir -p build/typical; missed=""; broken=""; \
 	for bench in $(BENCHES); do \
 		log=build/typical/$$bench.log; \
@@ -57,18 +63,18 @@ typical:
 	echo "could not run:$${broken:- none}"; \
 	test -z "$$broken"
 
-tables:
+tables: extracted
 	$(MAKE) -C sizing tables
 	$(MAKE) -C design tdelay
 
-design:
+design: extracted
 	$(MAKE) -C design all
 
 # long design runs outside CI
-mismatch_200:
+mismatch_200: layout
 	$(MAKE) -C design mismatch_200
 
-crossings:
+crossings: extracted
 	$(MAKE) -C design crossings
 
 budget:

@@ -1,7 +1,8 @@
 # Design runs of rotor-follower (need PDK_ROOT and ngspice on PATH)
 
 PYTHON ?= python3
-COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
+EXTRACTED := ../build/extracted/rotor_ota.spice
+COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py $(EXTRACTED)
 
 SAMPLES ?= 200
 
@@ -11,6 +12,12 @@ SAMPLES ?= 200
 .NOTPARALLEL:
 
 all: tdelay slopes carried kickback pulse_loss droop
+
+# Every run loads the loop nets with the layout's wiring, so the extraction comes first.
+tdelay slopes carried kickback pulse_loss droop crossings: $(EXTRACTED)
+
+$(EXTRACTED): ../layout/rotor_ota.tcl $(wildcard ../blocks/*.spice)
+	$(MAKE) -C .. extracted
 
 tdelay:
 	$(PYTHON) tdelay.py

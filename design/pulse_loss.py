@@ -304,7 +304,7 @@ def report(results, ramps, blocks):
         "",
         "A MULB pair that rises dt apart asks the output stage for a pulse of width dt. The state_decoder and "
         "output_stage run as in rotor_ota with EN high, OUT held at VDD/2 by a voltage source and MULBP and MULBN "
-        "driven by two trip_inverters, loaded by an mcswap_driver and the wire loads of rotor_ota. The trip "
+        "driven by two trip_inverters, loaded by an mcswap_driver and the layout's wiring of rotor_ota. The trip "
         "inverters' inputs step in a thousandth of the slot, so MULB has the trip inverters' own edges. In the "
         "raise path MULBP rises first and UPB pulses low, and in the lower path MULBN rises first and DN pulses "
         "high. dt is measured between the two MULB crossings of VDD/2. The charge is the integral of the current "

@@ -209,6 +209,62 @@ def wire_loads(text):
     return loads
 
 
+# The layout's wiring, as one grounded capacitor a net. Each extracted capacitor counts in full on both of
+# its nets, so a coupling capacitor is taken as if its far side held still.
+EXTRACTED = ROOT / "build" / "extracted" / "rotor_ota.spice"
+EXTRACT_COMMAND = "make layout && signoff extract signoff/rotor_ota.toml rotor_ota"
+LOOP_NETS = ("mulp", "muln", "mulbp", "mulbn", "pd", "eq", "upb", "dn", "out")
+
+
+def net_wiring(text):
+    """Total extracted capacitance on each net of rotor_ota, in farads, keyed by lower-case net name."""
+    totals = {}
+    inside = False
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "rotor_ota"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c"):
+            try:
+                value = float(fields[3]) if len(fields) == 4 else None
+            except ValueError:
+                value = None
+            if value is None or not 0 < value < 1e-9 or fields[1].lower() == fields[2].lower():
+                raise DesignError(f"extracted capacitor not understood: {line.strip()}")
+            for net in fields[1:3]:
+                totals[net.lower()] = totals.get(net.lower(), 0.0) + value
+    if not totals:
+        raise DesignError("no capacitors found in the extracted rotor_ota")
+    return totals
+
+
+def with_wire_loads(ota_text, wiring, nets=LOOP_NETS):
+    """rotor_ota's schematic text with one grounded capacitor a loop net, from the extracted wiring."""
+    missing = [net for net in nets if net not in wiring]
+    if missing:
+        raise DesignError(f"the extracted rotor_ota has no wiring on {', '.join(missing)}")
+    lines = [f"Cw{net} {net.upper()} VSS {wiring[net]:.4g}" for net in nets]
+    pattern = re.compile(r"^\.ends rotor_ota[ \t]*$", re.IGNORECASE | re.MULTILINE)
+    text, count = pattern.subn(lambda match: "* wiring from the extracted layout\n" + "\n".join(lines) + "\n" + match.group(0), ota_text)
+    if count != 1:
+        raise DesignError(f"expected one .ends rotor_ota, found {count}")
+    return text
+
+
+def add_wire_loads(blocks, extracted=None):
+    """Write the layout's wiring into the rotor_ota.spice of a blocks snapshot."""
+    extracted = pathlib.Path(extracted or EXTRACTED)
+    if not extracted.is_file():
+        raise DesignError(f"{extracted} is missing; run {EXTRACT_COMMAND} from the project's root")
+    path = blocks / "rotor_ota.spice"
+    path.write_text(with_wire_loads(path.read_text(), net_wiring(extracted.read_text())))
+
+
 def rotor_wire_loads(blocks, names):
     loads = wire_loads((blocks / "rotor_ota.spice").read_text())
     missing = [name for name in names if name not in loads]
@@ -408,7 +464,9 @@ def fingerprint(blocks):
 
 
 def netlist_note(blocks):
-    return f"The figures are for the blocks/ netlists whose fingerprint (design/runs.py) is {fingerprint(blocks)}."
+    wired = "* wiring from the extracted layout" in (pathlib.Path(blocks) / "rotor_ota.spice").read_text()
+    netlists = "blocks/ netlists with the layout's wiring on the loop nets" if wired else "blocks/ netlists"
+    return f"The figures are for the {netlists}, whose fingerprint (design/runs.py) is {fingerprint(blocks)}."
 
 
 def main(name, body):
@@ -427,6 +485,7 @@ def main(name, body):
     try:
         blocks = run_dir / "blocks"
         shutil.copytree(BLOCKS, blocks)
+        add_wire_loads(blocks)
         target = body(library, run_dir, blocks)
         failed = False
     except (DesignError, ValueError, OSError) as error:

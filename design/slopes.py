@@ -171,7 +171,7 @@ def report(points, found, delays, blocks):
         "# C-element slopes",
         "",
         "One c_element pair is driven with IN = INX = level x VDD and loaded as in rotor_ota (trip inverters, "
-        "the open equaliser and the wire loads). PD is held low for the pull-up with MUL starting at VSS, and high "
+        "the open equaliser and the layout's wiring). PD is held low for the pull-up with MUL starting at VSS, and high "
         "for the pull-down with MUL starting at VDD. The slope is the secant between the crossings of the trip "
         f"point minus and plus {HALF_WINDOW:.0%} of VDD. The trip point is that of the whole trip_inverter, where "
         "its output crosses VDD/2 in a DC sweep. The ratio is larger over smaller, and its budget is "

@@ -159,7 +159,7 @@ def report(found, blocks):
         "",
         "The mcswap_driver runs with EN high. Its MULBP and MULBN come from two trip_inverters on one input "
         "pulse and are loaded by the state_decoder. PD is loaded by two c_elements and EQ by an equaliser, with "
-        "the wire loads of rotor_ota. t_D runs from the later of the two MULB crossings of VDD/2 to PD crossing "
+        "the layout's wiring of rotor_ota. t_D runs from the later of the two MULB crossings of VDD/2 to PD crossing "
         "VDD/2, on the second of two periods. PD rises after both MULB fall (MUL has risen) and falls after "
         "both MULB rise. The EQ width is taken between its crossings of VDD/2 in the same swap.",
         "",

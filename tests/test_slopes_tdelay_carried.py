@@ -235,3 +235,40 @@ def test_edge_delay_of_known_edges():
     early = edges((2.1e-6, vdd), start=0.0)
     with pytest.raises(runs.DesignError, match="before both MULB"):
         tdelay.edge_delay(time, mulbp, mulbn, early, equalise, vdd, 1e-6, 5e-6, "fall")
+
+
+# layout wiring
+
+def test_net_wiring_counts_each_capacitor_on_both_nets():
+    wiring = runs.net_wiring((CASES / "rotor_ota_extracted.spice").read_text())
+    assert wiring["mulp"] == pytest.approx(5.5e-15)
+    assert wiring["muln"] == pytest.approx(2.0e-15)
+    assert wiring["pd"] == pytest.approx(12.5e-15)
+    assert "a" not in wiring
+
+
+def test_net_wiring_garbled_raises():
+    head = ".subckt rotor_ota VDD VSS EN INP INN OUT\n"
+    for line in ("Cw0 mulp VSS 4fF\n", "Cw0 mulp mulp 4e-15\n", "Cw0 mulp VSS\n", "Cw0 mulp VSS -4e-15\n"):
+        with pytest.raises(runs.DesignError, match="not understood"):
+            runs.net_wiring(head + line + ".ends\n")
+    with pytest.raises(runs.DesignError, match="no capacitors"):
+        runs.net_wiring(head + ".ends\n")
+
+
+def test_wiring_goes_into_the_schematic_once():
+    ota = (CASES / "rotor_ota_wires.spice").read_text()
+    ota = "\n".join(line for line in ota.splitlines() if not line.lower().startswith("cw")) + "\n"
+    wiring = {"mulp": 5.5e-15, "pd": 12.5e-15, "vss": 1e-14}
+    text = runs.with_wire_loads(ota, wiring, nets=("mulp", "pd"))
+    assert runs.wire_loads(text) == pytest.approx({"mulp": 5.5e-15, "pd": 12.5e-15})
+    with pytest.raises(runs.DesignError, match="no wiring on muln"):
+        runs.with_wire_loads(ota, wiring, nets=("mulp", "muln"))
+    with pytest.raises(runs.DesignError, match="found 2"):
+        runs.with_wire_loads(ota + ota, wiring, nets=("mulp",))
+
+
+def test_missing_extraction_raises(tmp_path):
+    (tmp_path / "rotor_ota.spice").write_text(".subckt rotor_ota VDD VSS EN INP INN OUT\n.ends rotor_ota\n")
+    with pytest.raises(runs.DesignError, match="signoff extract"):
+        runs.add_wire_loads(tmp_path, tmp_path / "none.spice")
