@@ -13,11 +13,8 @@ XMNX up INX MUL VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 ad=4.64 as=4.64 pd=3
 * direct device, L 0.15 gives the most current at VDD/2 drive (about 0.4 nA/um), 4 nA at mid-supply
 XMNI MUL IN down VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * complementary device, carries the pull-down at 10% of supply
-XMPX MUL INX downx VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPX MUL INX down VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * limiter at the rail, nfet L 6 full drive about 45 nA at tt, caps the 90% pull-down
 XMNS down PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* own limiter for XMPX, L 0.75 stays above the pfet's 320 nA near the trip point at ff,
-* where the L 6 limiter took over and left the 10% pull-down with a gain near 1 /V
-XMNSX downx PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends c_element
