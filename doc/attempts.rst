@@ -88,7 +88,9 @@ The ss period stays above what the benches' windows hold in every attempt, so th
 Follower error at ff
 --------------------
 
-At ff the first cut's follower rests 51.3 mV off at 10% of supply (signoff run of the CI configuration), because its smallest charge packet is large and the output pfet's leakage drives OUT across the dead zone (finding R12).
+At ff the first cut's follower rests 51.3 mV off at 10% of supply (signoff run of the CI configuration). Finding R12 put this on the large smallest charge packet and the output pfet's leakage. The runs behind attempts 2 to 7 show that the larger part is the input stage. At 10% of supply the pull-down runs on the complementary pfet, and at ff that pfet is stronger than the L 6 limiter it shares with the direct nfet, so near the trip point the limiter sets the current and the differential gain falls to about 1 /V. The dead zone is then about 40 mV wide on the lower side, and OUT, coming down from mid-supply, stops at its upper edge. doc/notes/07-follower-at-ff.rst has the runs.
+
+Attempts 2 to 7 were each judged with the change applied in blocks/, by ``signoff sim signoff/rotor_follower.toml level --corner ff --samples 0 -j 3`` and, where given, the same command with ``level``, ``step``, ``static`` or ``supply`` at ``--corner tt``. The landed core gives 51.28, 6.493 and 9.845 mV at 10%, 50% and 90% of supply at ff, and at tt 3.186, 0.0164 and 2.448 mV with 35.2 nW at most (level), 11.1 kHz and 9.09% at 15 pF (step), 0.483% and 1.37% at 10% and 90% of supply (stability).
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +101,38 @@ At ff the first cut's follower rests 51.3 mV off at 10% of supply (signoff run o
    * - 1
      - The revision's two-speed output stage (small devices for every pulse, large ones turned on late through a weak nfet L 4) in place of the first cut's
      - 77.3 mV at 10% and 15.8 mV at 50% of supply at ff, and not settled at 90%; 4.07 mV and 37.1 nW at tt (level bench through ``signoff sim signoff/rotor_follower.toml level`` at tt and ff on a copy of the project). Not kept.
+   * - 2
+     - Decoder's DN pull-up stack (XMP7 to XMP9) widened from W 0.42 to W 1.26, to shorten the lower path's pulse loss
+     - ff: 36.03, 6.063 and 9.804 mV. tt: 2.458, 0.0165 and 2.397 mV, 35.8 nW; 10.89 kHz, 14.0% at 15 pF, stability 0.488% and 1.32%. The falling step at 15 pF overshoots more. Not kept.
+   * - 3
+     - Attempt 2 with the C-element's pull-down limiter XMNS at L 2 instead of L 6
+     - ff: 9.73, 3.894 and 8.835 mV. tt: 2.411, 0.0156 and 2.393 mV, 36.3 nW; 12.65 kHz, 17.9% at 15 pF, stability 0.519% and 32.8%. The stronger limiter also speeds the 90% pull-down, and the 90% step rings. Not kept.
+   * - 4
+     - Decoder as built; the complementary pfet XMPX gets its own limiter, nfet W 0.42 L 2 (XMNSX, one more device in each C-element), and XMNS L 6 keeps the direct nfet alone
+     - ff: 30.03, 6.551 and 7.814 mV. Not run at tt. Not kept.
+   * - 5
+     - Attempt 4 with XMNSX at L 1
+     - ff: 14.32, 6.49 and 9.841 mV. tt: 3.06, 0.0197 and 2.456 mV, 38.0 nW; 10.59 kHz, 11.7% at 15 pF, stability 0.497% and 0.403%. Not kept, because the 15 pF overshoot and the gain-bandwidth are worse than the landed core's.
+   * - 6
+     - Attempt 4 with XMNSX at L 0.5
+     - ff: 21.33, 4.196 and 9.962 mV. tt: 10.89 kHz, 8.87% at 15 pF, stability 0.519% and 1.36%; level not run at tt. Not kept.
+   * - 7
+     - Attempt 4 with XMNSX at L 0.75
+     - ff: 18.24, 5.332 and 7.786 mV, so the follow row holds at ff. tt: 3.067, 0.0190 and 2.456 mV, 38.0 nW; 10.55 kHz, 9.87% at 15 pF, stability 0.480% and 1.32%; static error 2.989 mV, PSRR 45.21 dB. At ss the level bench still gives no figure (no whole period in its window). Not kept, because the gain-bandwidth (10.55 against 11.1 kHz) and the 15 pF overshoot (9.87% against 9.09%) are slightly worse than the landed core's. The netlist is at commit 84e7d9d.
+
+With its own limiter on the complementary pfet the follow row holds at ff (attempt 7), but every limiter strong enough for that costs a few percent of gain-bandwidth at tt and moves the 15 pF overshoot. The overshoot moves by up to 3% between attempts 5, 6 and 7 with no trend in the limiter's length, since one charge packet is about 1 mV on 15 pF, so the 15 pF figure resolves the change only to about a packet.
+
+Static error at tt
+------------------
+
+The landed core gives 3.151 mV at tt, with the output resting 3.04 mV off at 10% of supply (signoff run of the CI configuration). The cause is the same lower dead zone at 10% as at ff, narrower at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Attempt 7 of the follower error at ff (XMNSX W 0.42 L 0.75 on the complementary pfet)
+     - 2.989 mV, with 2.909, -0.081 and -0.444 mV at 10%, 50% and 90% of supply (``signoff sim signoff/rotor_follower.toml static --corner tt --samples 0 -j 3``). Met, but not kept, for the step figures above.
