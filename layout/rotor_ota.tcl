@@ -45,100 +45,114 @@ set blocks {cep c_element cen c_element tip trip_inverter tin trip_inverter
     eq equaliser sw mcswap_driver dec state_decoder out output_stage}
 
 # Three row pairs, top to bottom: the core, the MCswap driver, the decoder and output stage.
-# A slot holds a pfet over an nfet as {device left gate right}; "gap N" adds N um of slack.
-# The core is given as its left half; the right half is its mirror image about x = 0.
+# A slot holds a pfet over an nfet as {device left gate right}, and "-" leaves a half empty;
+# "gap N" adds N um of slack. The core is given as its left half, from the outside in, and
+# the right half is its mirror image about x = 0.
 set core_left {
+    {cep.MPS VDD PD cep.up}         {cep.MNS VSS PD cep.down}
+    {cep.MPI cep.up INP MULP}       {cep.MNI cep.down INP MULP}
+    {cep.MPX MULP INN cep.down}     {cep.MNX MULP INN cep.up}
     {tip.MP1 VDD MULP tip.n1}       {tip.MN1 VSS MULP tip.n1}
     {tip.MP2 VDD tip.n1 tip.n2}     {tip.MN2 VSS tip.n1 tip.n2}
     {tip.MP3 VDD tip.n2 MULBP}      {tip.MN3 VSS tip.n2 MULBP}
-    {gap 1.0}
-    {cep.MPS VDD PD cep.up}         {cep.MNS VSS PD cep.down}
-    {gap 0.3}
-    {cep.MPI cep.up INP MULP}       {cep.MNI cep.down INP MULP}
-    {gap 0.3}
-    {cep.MPX MULP INN cep.down}     {cep.MNX MULP INN cep.up}
-    {gap 0.7}
 }
 set core_axis {
     {eq.MPG MULP eq.EQB MULN}       {eq.MNG MULP EQ MULN}
 }
 set mirror_map {tip. tin. cep. cen. MULP MULN MULBP MULBN INP INN INN INP}
 
+# The driver and decoder take the MULB pair in the middle, under the trip inverters' risers.
 set swap_row {
-    {sw.MPE VDD EN sw.ENB}          {sw.MNE VSS EN sw.ENB}
+    {sw.MP11 VDD sw.PDB sw.e1}      {sw.MN11 VSS sw.PDB sw.e2}
+    {sw.MP10 sw.e1 sw.X VDD}        {sw.MN10 sw.e2 sw.X sw.EQB}
+    {sw.MP12 sw.e1 sw.XN sw.EQB}    {sw.MN12 sw.EQB sw.XN sw.e3}
+    {sw.MP13 sw.EQB PD sw.e1}       {sw.MN13 sw.e3 PD VSS}
+    {sw.MP9 sw.PDB PD VDD}          {sw.MN9 sw.PDB PD VSS}
+    {sw.MP8 VDD sw.d1 PD}           {sw.MN8 VSS sw.d1 PD}
+    {sw.MP6 sw.d1 VSS sw.dp}        {sw.MN6 sw.d1 VDD sw.dn}
+    {sw.MP7 sw.dp sw.X VDD}         {sw.MN7 sw.dn sw.X VSS}
     {sw.MP1 VDD MULBP sw.x1}        {sw.MN1 sw.X MULBP sw.x3}
     {sw.MP2 sw.x1 MULBN sw.x2}      {sw.MN2 sw.x3 MULBN VSS}
     {sw.MP3 sw.x2 sw.ENB sw.X}      {sw.MN3 VSS sw.ENB sw.X}
-    {sw.MP4 VDD sw.X sw.XN}         {sw.MN4 VSS sw.X sw.XN}
-    {sw.MP5 VDD sw.XN sw.X}         {sw.MN5 VSS sw.XN sw.X}
-    {sw.MP7 VDD sw.X sw.dp}         {sw.MN7 VSS sw.X sw.dn}
-    {sw.MP6 sw.dp VSS sw.d1}        {sw.MN6 sw.dn VDD sw.d1}
-    {sw.MP8 VDD sw.d1 PD}           {sw.MN8 VSS sw.d1 PD}
-    {sw.MP9 VDD PD sw.PDB}          {sw.MN9 VSS PD sw.PDB}
-    {sw.MP10 VDD sw.X sw.e1}        {sw.MN10 sw.e2 sw.X sw.EQB}
-    {sw.MP12 sw.e1 sw.XN sw.EQB}    {sw.MN12 sw.EQB sw.XN sw.e3}
-    {sw.MP13 sw.EQB PD sw.e1}       {sw.MN13 sw.e3 PD VSS}
-    {sw.MP11 sw.e1 sw.PDB VDD}      {sw.MN11 VSS sw.PDB sw.e2}
     {sw.MP14 VDD sw.ENB sw.e4}      {sw.MN15 VSS sw.ENB EQ}
     {sw.MP15 sw.e4 sw.EQB EQ}       {sw.MN14 EQ sw.EQB VSS}
     {eq.MPI VDD EQ eq.EQB}          {eq.MNI VSS EQ eq.EQB}
+    {sw.MPE VDD EN sw.ENB}          {sw.MNE VSS EN sw.ENB}
+    {sw.MP4 VDD sw.X sw.XN}         {sw.MN4 VSS sw.X sw.XN}
+    {sw.MP5 VDD sw.XN sw.X}         {sw.MN5 VSS sw.XN sw.X}
 }
 set decoder_row {
-    {dec.MP3 VDD EN dec.ENB}        {dec.MN3 VSS EN dec.ENB}
+    {out.MPO VDD UPB OUT}           {-}
+    {dec.MP6 VDD EN UPB}            {dec.MN6 VSS EN dec.u2}
+    {dec.MP5 UPB dec.MULBNN VDD}    {dec.MN5 dec.u2 dec.MULBNN dec.u1}
+    {dec.MP4 VDD MULBP UPB}         {dec.MN4 dec.u1 MULBP UPB}
+    {dec.MP8 dec.d2 MULBP dec.d1}   {dec.MN8 VSS MULBP DN}
     {dec.MP1 VDD MULBP dec.MULBPN}  {dec.MN1 VSS MULBP dec.MULBPN}
     {dec.MP2 VDD MULBN dec.MULBNN}  {dec.MN2 VSS MULBN dec.MULBNN}
-    {dec.MP4 VDD MULBP UPB}         {dec.MN4 UPB MULBP dec.u1}
-    {dec.MP5 UPB dec.MULBNN VDD}    {dec.MN5 dec.u1 dec.MULBNN dec.u2}
-    {dec.MP6 VDD EN UPB}            {dec.MN6 dec.u2 EN VSS}
-    {dec.MP7 DN dec.MULBNN dec.d1}  {dec.MN7 DN dec.MULBNN VSS}
-    {dec.MP8 dec.d1 MULBP dec.d2}   {dec.MN8 VSS MULBP DN}
+    {dec.MP7 dec.d1 dec.MULBNN DN}  {dec.MN7 VSS dec.MULBNN DN}
     {dec.MP9 dec.d2 dec.ENB VDD}    {dec.MN9 DN dec.ENB VSS}
-    {gap 1.5}
-    {out.MPO VDD UPB OUT}           {out.MNO VSS DN OUT}
-    {gap 1.5}
+    {dec.MP3 VDD EN dec.ENB}        {dec.MN3 VSS EN dec.ENB}
+    {-}                             {out.MNO VSS DN OUT}
 }
+# x of one slot's centre in a row, so that its MULB gate sits beside the riser
+set anchors {2 {sw.MP1 -0.23} 3 {dec.MP1 -0.23}}
 
 # Tracks of each channel, first one nearest the row above. Nets in one {} share a track.
 # In a middle channel a pfet gate net must lie above the nfet gate net of its slot.
 set channels {
-    top1 {VDD {tip.n1 MULBP cep.up tin.n1 MULBN cen.up} {tip.n2 cep.down tin.n2 cen.down} MULP MULN}
-    mid1 {{tip.n1 INP tin.n1} {tip.n2 INN tin.n2} {MULP MULN} PD eq.EQB EQ}
-    bot1 {MULP MULN {tip.n2 cep.up tin.n2 cen.up} {tip.n1 MULBP cep.down tin.n1 MULBN cen.down} VSS}
-    top2 {VDD {sw.ENB sw.X sw.d1 sw.PDB sw.e1} {sw.XN sw.EQB} PD EQ eq.EQB}
-    mid2 {{EN sw.X sw.EQB} sw.XN sw.ENB MULBN PD {MULBP sw.d1 sw.PDB} VSS VDD EQ}
-    bot2 {eq.EQB EQ PD {sw.X sw.e2} {sw.ENB sw.XN sw.d1 sw.PDB sw.EQB} VSS}
-    top3 {VDD {dec.ENB dec.MULBPN dec.MULBNN UPB OUT} DN}
-    mid3 {MULBP MULBN dec.ENB dec.MULBNN UPB {EN DN}}
-    bot3 {UPB {dec.ENB dec.MULBPN dec.MULBNN DN OUT} VSS}
+    top1 {VDD}
+    mid1 {{cep.down tip.n2 tin.n2 cen.down} PD {MULP MULN} INP INN
+          {cep.up tip.n1 MULBP MULBN tin.n1 cen.up} eq.EQB EQ}
+    bot1 {VSS}
+    top2 {VDD sw.e1}
+    mid2 {{sw.PDB VSS sw.ENB} sw.X sw.XN sw.EQB {PD EQ} {sw.d1 MULBP MULBN EN eq.EQB} VDD}
+    bot2 {VSS}
+    top3 {VDD dec.d1 dec.d2}
+    mid3 {{MULBP MULBN} UPB dec.MULBNN {dec.MULBPN dec.ENB} DN EN OUT}
+    bot3 {VSS}
+}
+
+# Taps join a pad straight to its net's middle track, {device pad offset}; the core's are
+# mirrored with the device. Pads without a tap run up or down to the outer channel.
+set taps_core {
+    {cep.MPS r 0} {cep.MNX r 0}
+    {cep.MNS r 0} {cep.MPX r 0}
+    {cep.MPI r 0} {cep.MNI r 0} {eq.MPG l -0.15} {eq.MNG l -0.075}
+    {tip.MP1 r 0} {tip.MN1 r 0.425}
+    {tip.MP2 r 0} {tip.MN2 r 0}
+    {tip.MP3 r 0} {tip.MN3 r 0}
+}
+set taps {
+    {sw.MP9 l 0} {sw.MN9 l 0}
+    {sw.MP12 r 0} {sw.MN10 r 0}
+    {sw.MP8 r 0} {sw.MN8 r -0.075}
+    {sw.MP6 l 0} {sw.MN6 l 0.5}
+    {sw.MN1 l 0.1} {sw.MP3 r 0} {sw.MN3 r 0} {sw.MP5 r 0} {sw.MN5 r 0}
+    {sw.MP15 r -0.26} {sw.MN14 l 0.455}
+    {eq.MPI r -0.19} {eq.MNI r -0.265}
+    {sw.MPE r 0} {sw.MNE r 0}
+    {sw.MP4 r 0} {sw.MN4 r 0}
+    {dec.MP6 r 0} {dec.MP4 r 0} {dec.MN4 r 0}
+    {out.MPO r 0} {out.MNO r 0}
+    {dec.MP2 r 0.2} {dec.MN2 r 0}
+    {dec.MN8 r 0} {dec.MP7 r 0} {dec.MN7 r 0}
+    {dec.MP3 r 0} {dec.MN3 r 0}
+    {dec.MP1 r 0} {dec.MN1 r 0}
 }
 
 # Vertical metal3 risers join a net's tracks in different channels.
-# A place is {device pad offset}, pad l, g or r; core places are mirrored with the device.
+# A place is {device pad offset}, pad l, g or r, with the channels it joins as an optional
+# fourth entry; core places are mirrored with the device.
 set risers_core {
-    tip.n1   {tip.MP1 g -0.3}
-    tip.n2   {tip.MP2 g -0.3}
-    MULBP    {tip.MP3 g -0.3}
-    cep.up   {cep.MPI g 0}
-    cep.down {cep.MPX g -0.4}
-    MULP     {eq.MPG g -1.2}
+    MULBP    {tip.MP3 r 0}
 }
 set risers {
-    EQ       {{eq.MPG g -0.45}}
-    eq.EQB   {{eq.MPG g 0.45}}
-    PD       {{cep.MPS g 1.0}}
-    EN       {{sw.MPE g -0.4}}
-    sw.ENB   {{sw.MP2 g -0.8}}
-    sw.X     {{sw.MP4 g -0.45}}
-    sw.XN    {{sw.MP5 g 0.45}}
-    sw.d1    {{sw.MP6 r 0.4}}
-    sw.PDB   {{sw.MP9 r 0.4}}
-    sw.EQB   {{sw.MP13 g 0.45}}
-    dec.MULBPN {{dec.MP1 r 0.3}}
-    dec.MULBNN {{dec.MP2 r 0.3}}
-    dec.ENB  {{dec.MP3 r 0.3}}
-    UPB      {{dec.MP6 r 0.4}}
-    DN       {{dec.MP9 g 0.5}}
-    OUT      {{out.MPO r 0.5}}
+    PD       {{sw.MP8 r 0}}
+    EQ       {{sw.MP15 r -0.26}}
+    eq.EQB   {{eq.MPI r -0.19}}
+    EN       {{sw.MPE g -0.45}}
+    VSS      {{sw.MP6 g 0 {mid2 bot2}}}
+    VDD      {{sw.MP6 g 0.7 {top2 mid2}}}
 }
 
 set ports {VDD VSS EN INP INN OUT}
@@ -305,6 +319,12 @@ set pair(1) [concat $left_placed $axis_placed [mirror_slots $left_placed]]
 foreach {index row} [list 2 $swap_row 3 $decoder_row] {
     lassign [place_slots [split_entries $row] 0] placed width
     set shift [expr {-$width / 2.0}]
+    if {[dict exists $anchors $index]} {
+        lassign [dict get $anchors $index] name x
+        foreach slot $placed {
+            if {[lindex $slot 1 0] eq $name} { set shift [expr {$x - [lindex $slot 0]}] }
+        }
+    }
     set pair($index) [lmap s $placed {lset s 0 [expr {[lindex $s 0] + $shift}]}]
 }
 
@@ -317,6 +337,16 @@ foreach {net place} $risers_core {
     dict lappend riser_list [mirror_net $net] [list [mirror_net $name] $mpad [expr {-$dx}]]
 }
 set risers $riser_list
+set tap_list $taps
+foreach {name pad dx} [concat {*}$taps_core] {
+    lappend tap_list [list $name $pad $dx]
+    lappend tap_list [list [mirror_net $name] [dict get {l r r l} $pad] [expr {-$dx}]]
+}
+set taps $tap_list
+foreach place $taps {
+    lassign $place name pad dx
+    set tapped($name,$pad) $dx
+}
 
 # track y of each channel's nets
 proc track_index {channel net} {
@@ -418,6 +448,8 @@ foreach index {1 2 3} {
             set dev($name,r_x) [expr {$x + $l / 2.0 + 0.145}]
             set dev($name,g_x) $x
             set dev($name,nets) [list $left $gate $right]
+            set dev($name,row) $index
+            set dev($name,side) $side
         }
     }
 }
@@ -463,6 +495,11 @@ foreach index {1 2 3} {
                     }
                 }
                 if {[lsearch -exact $chained "$name $pad"] >= 0} continue
+                if {[info exists tapped($name,$pad)]} continue
+                if {$pad eq "r" && $i + 1 < [llength $row]} {
+                    set next [lindex $row [expr {$i + 1}]]
+                    if {[lsearch -exact $chained "$next l"] >= 0 && [info exists tapped($next,l)]} continue
+                }
                 set ty [track_y $channel $net]
                 if {$ty eq ""} {
                     # a net with no track here must be chained to a neighbour
@@ -530,8 +567,8 @@ set vdd_x(l) [expr {$xmin - 1.2}]
 set vss_x(l) [expr {$xmin - 1.9}]
 set vdd_x(r) [expr {$xmax + 1.2}]
 set vss_x(r) [expr {$xmax + 1.9}]
-dict set risers VDD [list $vdd_x(l) $vdd_x(r)]
-dict set risers VSS [list $vss_x(l) $vss_x(r)]
+dict lappend risers VDD $vdd_x(l) $vdd_x(r)
+dict lappend risers VSS $vss_x(l) $vss_x(r)
 
 # taps: n-tap under the top channel, p-tap over the bottom channel, joined to the supply tracks at both ends
 proc tap_strip {tap_y diff contact x1 x2} {
@@ -591,15 +628,58 @@ dict for {net places} $risers {
     }
     foreach place $places {
         set x [place_x $place]
-        set top [tcl::mathfunc::max {*}[lmap c $ys {lindex $c 1}]]
-        set bottom [tcl::mathfunc::min {*}[lmap c $ys {lindex $c 1}]]
+        # the supply risers at the ends stay out of the middle channels
+        if {[llength $place] == 4} {
+            set joined [lmap c $ys {expr {[lindex $c 0] in [lindex $place 3] ? $c : [continue]}}]
+        } elseif {[llength $place] == 1} {
+            set joined [lmap c $ys {expr {[string match mid* [lindex $c 0]] ? [continue] : $c}}]
+        } else {
+            set joined $ys
+        }
+        set top [tcl::mathfunc::max {*}[lmap c $joined {lindex $c 1}]]
+        set bottom [tcl::mathfunc::min {*}[lmap c $joined {lindex $c 1}]]
         vwire metal3 $x [expr {$top + 0.3}] [expr {$bottom - 0.3}] 0.34
         lappend riser_spans [list $net $x $top $bottom]
-        foreach c $ys {
+        foreach c $joined {
             via2 $x [lindex $c 1]
             add_point [lindex $c 0] $net $x
         }
     }
+}
+
+# Taps: a pad joins its net's middle track on a short metal3 riser. The via1 sits on the pad's
+# edge toward the middle channel and the via2 0.4 um further on, at x + dx. A via2 stacked
+# straight on the via1 fails the one-direction enclosures of metal2 (m2.5, via2.4a).
+proc tap_place {name pad dx} {
+    global dev pbottom ntop_y
+    set index $dev($name,row)
+    if {$dev($name,side) eq "p"} {
+        set y [expr {$pbottom($index) + 0.21}]
+    } else {
+        set y [expr {$ntop_y($index) - 0.21}]
+    }
+    return [list [pad_x $name $pad] [expr {[pad_x $name $pad] + $dx}] $y]
+}
+
+foreach place $taps {
+    lassign $place name pad dx
+    set net [lindex $dev($name,nets) [expr {$pad eq "l" ? 0 : 2}]]
+    set channel mid$dev($name,row)
+    set ty [track_y $channel $net]
+    if {$ty eq ""} { error "$name pad $pad: net $net has no track in $channel" }
+    lassign [tap_place $name $pad $dx] px x y
+    set y2 [expr {$y + ($ty > $y ? 0.4 : -0.4)}]
+    rect metal1 [expr {$px - 0.13}] [expr {$y - 0.165}] [expr {$px + 0.13}] [expr {$y + 0.165}]
+    via1 $px $y
+    rect metal2 [expr {$px - 0.16}] [expr {$y - 0.2}] [expr {$px + 0.16}] [expr {$y + 0.2}]
+    rect metal2 [expr {min($px, $x) - 0.15}] [expr {$y - 0.2}] [expr {max($px, $x) + 0.15}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y2
+    rect metal2 [expr {$x - 0.15}] [expr {$y2 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}]
+    via2 $x $y2
+    via2 $x $ty
+    vwire metal3 $x [expr {max($y, $ty) + 0.3}] [expr {min($y, $ty) - 0.3}] 0.34
+    add_point $channel $net $x
+    lappend riser_spans [list $net $x [expr {max($y, $ty)}] [expr {min($y, $ty)}]]
 }
 
 # risers of different nets must clear each other
@@ -652,8 +732,7 @@ box values 0 0 0 0
 set inst [getcell $mim_cell child 0 0 parent [um $mim_x] [um $mim_y]]
 select cell $inst
 identify sw_CD
-set d1_x [place_x [lindex [dict get $risers sw.d1] 0]]
-set d1_y [expr {$pbottom(2) + 0.21}]
+lassign [tap_place sw.MP6 l 0] d1_x - d1_y
 set bend_x [expr {$mim_x - 1.0}]
 rect metal4 [expr {$bend_x - 0.2}] [expr {$mim_y - 0.2}] [expr {$mim_x - 0.7}] [expr {$mim_y + 0.2}]
 rect metal4 [expr {$bend_x - 0.2}] [expr {$mim_y - 0.2}] [expr {$bend_x + 0.2}] [expr {$d1_y + 0.2}]
