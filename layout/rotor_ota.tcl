@@ -74,9 +74,9 @@ set swap_row {
     {sw.MP1 VDD MULBP sw.x1}        {sw.MN1 sw.X MULBP sw.x3}
     {sw.MP2 sw.x1 MULBN sw.x2}      {sw.MN2 sw.x3 MULBN VSS}
     {sw.MP3 sw.x2 sw.ENB sw.X}      {sw.MN3 VSS sw.ENB sw.X}
-    {sw.MP14 VDD sw.ENB sw.e4}      {sw.MN15 VSS sw.ENB EQ}
-    {sw.MP15 sw.e4 sw.EQB EQ}       {sw.MN14 EQ sw.EQB VSS}
-    {eq.MPI VDD EQ eq.EQB}          {eq.MNI VSS EQ eq.EQB}
+    {eq.MPI eq.EQB EQ VDD}          {eq.MNI eq.EQB EQ VSS}
+    {sw.MP15 EQ sw.EQB sw.e4}       {sw.MN14 VSS sw.EQB EQ}
+    {sw.MP14 sw.e4 sw.ENB VDD}      {sw.MN15 EQ sw.ENB VSS}
     {sw.MPE VDD EN sw.ENB}          {sw.MNE VSS EN sw.ENB}
     {sw.MP4 VDD sw.X sw.XN}         {sw.MN4 VSS sw.X sw.XN}
     {sw.MP5 VDD sw.XN sw.X}         {sw.MN5 VSS sw.XN sw.X}
@@ -88,24 +88,24 @@ set decoder_row {
     {dec.MP4 VDD MULBP UPB}         {dec.MN4 dec.u1 MULBP UPB}
     {dec.MP8 dec.d2 MULBP dec.d1}   {dec.MN8 VSS MULBP DN}
     {dec.MP1 VDD MULBP dec.MULBPN}  {dec.MN1 VSS MULBP dec.MULBPN}
-    {dec.MP2 VDD MULBN dec.MULBNN}  {dec.MN2 VSS MULBN dec.MULBNN}
+    {dec.MP2 dec.MULBNN MULBN VDD}  {dec.MN2 dec.MULBNN MULBN VSS}
     {dec.MP7 dec.d1 dec.MULBNN DN}  {dec.MN7 VSS dec.MULBNN DN}
     {dec.MP9 dec.d2 dec.ENB VDD}    {dec.MN9 DN dec.ENB VSS}
     {dec.MP3 VDD EN dec.ENB}        {dec.MN3 VSS EN dec.ENB}
     {-}                             {out.MNO VSS DN OUT}
 }
 # x of one slot's centre in a row, so that its MULB gate sits beside the riser
-set anchors {2 {sw.MP1 -0.23} 3 {dec.MP1 -0.23}}
+set anchors {2 {sw.MP1 -0.79} 3 {dec.MP1 -0.79}}
 
 # Tracks of each channel, first one nearest the row above. Nets in one {} share a track.
 # In a middle channel a pfet gate net must lie above the nfet gate net of its slot.
 set channels {
     top1 {VDD}
-    mid1 {{cep.down tip.n2 tin.n2 cen.down} PD {MULP MULN} INP INN
+    mid1 {{cep.down tip.n2 tin.n2 cen.down} {MULP MULN} PD INP INN
           {cep.up tip.n1 MULBP MULBN tin.n1 cen.up} eq.EQB EQ}
     bot1 {VSS}
     top2 {VDD sw.e1}
-    mid2 {{sw.PDB VSS sw.ENB} sw.X sw.XN sw.EQB {PD EQ} {sw.d1 MULBP MULBN EN eq.EQB} VDD}
+    mid2 {{sw.PDB VSS sw.ENB} sw.X sw.XN sw.EQB {PD EQ} {sw.d1 MULBP MULBN EN} {VDD eq.EQB}}
     bot2 {VSS}
     top3 {VDD dec.d1 dec.d2}
     mid3 {{MULBP MULBN} UPB dec.MULBNN {dec.MULBPN dec.ENB} DN EN OUT}
@@ -115,7 +115,7 @@ set channels {
 # Taps join a pad straight to its net's middle track, {device pad offset}; the core's are
 # mirrored with the device. Pads without a tap run up or down to the outer channel.
 set taps_core {
-    {cep.MPS r 0} {cep.MNX r 0}
+    {cep.MPS r 0} {cep.MNX r -0.4}
     {cep.MNS r 0} {cep.MPX r 0}
     {cep.MPI r 0} {cep.MNI r 0} {eq.MPG l -0.15} {eq.MNG l -0.075}
     {tip.MP1 r 0} {tip.MN1 r 0.425}
@@ -127,14 +127,14 @@ set taps {
     {sw.MP12 r 0} {sw.MN10 r 0}
     {sw.MP8 r 0} {sw.MN8 r -0.075}
     {sw.MP6 l 0} {sw.MN6 l 0.5}
-    {sw.MN1 l 0.1} {sw.MP3 r 0} {sw.MN3 r 0} {sw.MP5 r 0} {sw.MN5 r 0}
-    {sw.MP15 r -0.26} {sw.MN14 l 0.455}
-    {eq.MPI r -0.19} {eq.MNI r -0.265}
+    {sw.MN1 l 0.64} {sw.MP3 r 0} {sw.MN3 r 0} {sw.MP5 r 0} {sw.MN5 r 0}
+    {sw.MP15 l 0.94} {sw.MN14 r 0.225}
+    {eq.MPI l 0.27} {eq.MNI l 0.345}
     {sw.MPE r 0} {sw.MNE r 0}
     {sw.MP4 r 0} {sw.MN4 r 0}
     {dec.MP6 r 0} {dec.MP4 r 0} {dec.MN4 r 0}
     {out.MPO r 0} {out.MNO r 0}
-    {dec.MP2 r 0.2} {dec.MN2 r 0}
+    {dec.MP2 l 0} {dec.MN2 l 0}
     {dec.MN8 r 0} {dec.MP7 r 0} {dec.MN7 r 0}
     {dec.MP3 r 0} {dec.MN3 r 0}
     {dec.MP1 r 0} {dec.MN1 r 0}
@@ -148,12 +148,16 @@ set risers_core {
 }
 set risers {
     PD       {{sw.MP8 r 0}}
-    EQ       {{sw.MP15 r -0.26}}
-    eq.EQB   {{eq.MPI r -0.19}}
-    EN       {{sw.MPE g -0.45}}
+    EQ       {{sw.MP15 l 0.94}}
+    eq.EQB   {{eq.MPI l 0.27}}
+    EN       {{sw.MPE g -0.27}}
     VSS      {{sw.MP6 g 0 {mid2 bot2}}}
     VDD      {{sw.MP6 g 0.7 {top2 mid2}}}
 }
+
+# The MULB pair's tracks below the core are drawn as mirror images, so MULBN's reach as far
+# right as MULBP's reach left although MULBN has fewer gates to meet.
+set track_mirrors {mid2 {MULBN MULBP} mid3 {MULBN MULBP}}
 
 set ports {VDD VSS EN INP INN OUT}
 
@@ -680,6 +684,11 @@ foreach place $taps {
     vwire metal3 $x [expr {max($y, $ty) + 0.3}] [expr {min($y, $ty) - 0.3}] 0.34
     add_point $channel $net $x
     lappend riser_spans [list $net $x [expr {max($y, $ty)}] [expr {min($y, $ty)}]]
+}
+
+foreach {channel nets} $track_mirrors {
+    lassign $nets net image
+    foreach x $points($channel,$image) { add_point $channel $net [expr {-$x}] }
 }
 
 # risers of different nets must clear each other
