@@ -127,7 +127,7 @@ set taps {
     {sw.MP12 r 0} {sw.MN10 r 0}
     {sw.MP8 r 0} {sw.MN8 r -0.075}
     {sw.MP6 l 0} {sw.MN6 l 0.5}
-    {sw.MN1 l 0.64} {sw.MP3 r 0} {sw.MN3 r 0} {sw.MP5 r 0} {sw.MN5 r 0}
+    {sw.MN1 l 1.185} {sw.MP3 r 0} {sw.MN3 r 0} {sw.MP5 r 0} {sw.MN5 r 0}
     {sw.MP15 l 0.94} {sw.MN14 r 0.225}
     {eq.MPI l 0.27} {eq.MNI l 0.345}
     {sw.MPE r 0} {sw.MNE r 0}
@@ -213,8 +213,11 @@ proc device_cell {type w l gate_side} {
     }
     set topc [expr {$gate_side eq "top"}]
     set botc [expr {$gate_side eq "bottom"}]
+    # A long gate's contact head would run its whole length in local interconnect and metal1
+    # over the field, so one contact at the centre takes the gate wire.
+    set cover [expr {$l >= 2 ? 10 : 100}]
     set name [magic::gencell_makecell $gencell w $w l $l nf 1 m 1 guard 0 \
-        topc $topc botc $botc viasrc 100 viadrn 100 viagate 100]
+        topc $topc botc $botc viasrc 100 viadrn 100 viagate $cover polycov $cover]
     # gate centre inside the cell, used as its reference point
     pushstack $name
     box values -100um -100um 100um 100um
