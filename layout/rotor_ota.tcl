@@ -735,8 +735,8 @@ dict for {channel tracks} $channels {
 }
 
 # MIM capacitor for t_D in the free corner right of the decoder rows, clear of other metal3 by
-# 1.5 um (capm.11). Both plates are reached on metal4: the top plate from the sw.d1 riser level
-# with the driver's pfet row, where that riser has no via2, and the bottom plate from the VSS riser.
+# 1.5 um (capm.11). Both plates are reached on metal4: the top plate from the riser of sw.d1's
+# tap on MP6, at the pad where that riser has no via2, and the bottom plate from the VSS riser.
 set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$mim]
 set mim_x [expr {$vdd_x(r) - 0.17 - 1.5 - 1.93 - 0.5}]
 set mim_y [expr {$ntop_y(3) - 1.2}]
