@@ -467,7 +467,7 @@ proc pad_x {name pad} {
 }
 
 # Source and drain wires: a jumper joins facing pads of neighbours on the same net,
-# and the leftmost pad of such a chain takes the stub up or down to the track.
+# and the leftmost pad of such a chain takes the stub to the outer track unless it is tapped.
 proc is_power {net} { return [expr {$net eq "VDD" || $net eq "VSS"}] }
 
 foreach index {1 2 3} {
