@@ -90,7 +90,7 @@ Follower error at ff
 
 At ff the first cut's follower rests 51.3 mV off at 10% of supply (signoff run of the CI configuration). Finding R12 put this on the large smallest charge packet and the output pfet's leakage. The runs behind attempts 2 to 7 show that the larger part is the input stage. At 10% of supply the pull-down runs on the complementary pfet, and at ff that pfet is stronger than the L 6 limiter it shares with the direct nfet, so near the trip point the limiter sets the current and the differential gain falls to about 1 /V. The dead zone is then about 40 mV wide on the lower side, and OUT, coming down from mid-supply, stops at its upper edge. doc/notes/07-follower-at-ff.rst has the runs.
 
-Attempts 2 to 7 were each judged with the change applied in blocks/, by ``signoff sim signoff/rotor_follower.toml level --corner ff --samples 0 -j 3`` and, where given, the same command with ``level``, ``step``, ``static`` or ``supply`` at ``--corner tt``. The landed core gives 51.28, 6.493 and 9.845 mV at 10%, 50% and 90% of supply at ff, and at tt 3.186, 0.0164 and 2.448 mV with 35.2 nW at most (level), 11.1 kHz and 9.09% at 15 pF (step), 0.483% and 1.37% at 10% and 90% of supply (stability).
+Attempts 2 to 7 were judged on the schematic with estimated wire loads, before the core was drawn, each with the change applied in blocks/, by ``signoff sim signoff/rotor_follower.toml level --corner ff --samples 0 -j 3`` and, where given, the same command with ``level``, ``step``, ``static`` or ``supply`` at ``--corner tt``. The landed core gives 51.28, 6.493 and 9.845 mV at 10%, 50% and 90% of supply at ff, and at tt 3.186, 0.0164 and 2.448 mV with 35.2 nW at most (level), 11.1 kHz and 9.09% at 15 pF (step), 0.483% and 1.37% at 10% and 90% of supply (stability).
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +119,9 @@ Attempts 2 to 7 were each judged with the change applied in blocks/, by ``signof
    * - 7
      - Attempt 4 with XMNSX at L 0.75
      - ff: 18.24, 5.332 and 7.786 mV, so the follow row holds at ff. tt: 3.067, 0.0190 and 2.456 mV, 38.0 nW; 10.55 kHz, 9.87% at 15 pF, stability 0.480% and 1.32%; static error 2.989 mV, PSRR 45.21 dB. At ss the level bench still gives no figure (no whole period in its window). Not kept, because the gain-bandwidth (10.55 against 11.1 kHz) and the 15 pF overshoot (9.87% against 9.09%) are slightly worse than the landed core's. The netlist is at commit 84e7d9d.
+   * - 8
+     - Attempt 7 on the drawn core: XMNSX added to both C-elements in layout/rotor_ota.tcl (82 devices, DRC clean and LVS matched by ``signoff run signoff/rotor_ota.toml``), every row on the extracted netlist
+     - ff: 35.09, 6.272 and 12.43 mV, against 55.8, 6.331 and 12.49 mV for the drawn core without XMNSX. tt: 5.279, 0.0246 and 3.454 mV, 44.2 nW (5.316, 0.0188 and 3.552 mV, 41.1 nW without); 8.91 kHz, 4.71% at 15 pF, stability 0.404% and 68.3% (11.18 kHz, 2.23%, 0.432% and 32.5% without). Same commands on the drawn core. The follow row still misses at ff and the 90% step at tt rings harder, so not kept.
 
 With its own limiter on the complementary pfet the follow row holds at ff (attempt 7), but every limiter strong enough for that costs a few percent of gain-bandwidth at tt and moves the 15 pF overshoot. The overshoot moves by up to 3% between attempts 5, 6 and 7 with no trend in the limiter's length, since one charge packet is about 1 mV on 15 pF, so the 15 pF figure resolves the change only to about a packet.
 
