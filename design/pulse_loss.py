@@ -9,7 +9,7 @@ import runs
 from measure import crossings, load_wrdata, window_mean
 
 SLOTS = 16  # pulses a run, one dt each, as in the deck
-SLOT = {"tt": 1e-6, "ss": 30e-6, "ff": 150e-9}
+SLOT = {"tt": 1e-6, "ss": 30e-6, "ff": 250e-9}
 STEPS_PER_SLOT = 4000
 EDGE = 1e-3  # of the slot, input edge of the trip inverters
 

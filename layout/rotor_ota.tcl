@@ -767,6 +767,18 @@ foreach net $ports {
     incr i
 }
 
+# Inner nets that the benches probe get plain labels, so they keep their names in an
+# extraction that is not matched to the schematic.
+foreach net {MULP MULN MULBP MULBN PD EQ UPB DN} {
+    foreach channel [dict keys $channels] {
+        if {[info exists points($channel,$net)]} break
+    }
+    set x [expr {[tcl::mathfunc::min {*}$points($channel,$net)] - 0.15}]
+    set ty [track_y $channel $net]
+    box values [um [expr {$x - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$ty + 0.1}]]
+    label $net FreeSans 0.2 0 0 0 c metal2
+}
+
 puts [format "rotor_ota: %d devices, %.2f x %.2f um" [llength [array names dev *,type]] \
     [expr {$xmax - $xmin}] [expr {-$ybottom}]]
 
