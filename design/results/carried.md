@@ -7,17 +7,17 @@ The no equaliser rows use a copy of the netlist with the equaliser's EQ input ti
 
 | Corner | Core | vD | Period | dt this phase | dt next phase | Carried | abs(Carried) <= 0.2 |
 |---|---|---|---|---|---|---|---|
-| tt | equaliser | +10 mV | 3.09 us | 150 ns | 3.11 ns | +0.021 | met |
-| tt | equaliser | -10 mV | 3.09 us | -148 ns | -3.17 ns | +0.021 | met |
-| tt | no equaliser | +10 mV | 3.09 us | 150 ns | 99.7 ns | +0.664 | missed |
-| tt | no equaliser | -10 mV | 3.09 us | -148 ns | -103 ns | +0.693 | missed |
-| ss | equaliser | +10 mV | 156 us | 22.8 us | 4.83 us | +0.212 | missed |
-| ss | equaliser | -10 mV | 156 us | -22.7 us | -4.95 us | +0.218 | missed |
-| ss | no equaliser | +10 mV | 156 us | 22.8 us | 8.85 us | +0.388 | missed |
-| ss | no equaliser | -10 mV | 156 us | -22.7 us | -8.9 us | +0.391 | missed |
-| ff | equaliser | +10 mV | 282 ns | 5.5 ns | -155 ps | -0.028 | met |
-| ff | equaliser | -10 mV | 282 ns | -5.81 ns | 193 ps | -0.033 | met |
-| ff | no equaliser | +10 mV | 282 ns | 5.57 ns | 2.66 ns | +0.478 | missed |
-| ff | no equaliser | -10 mV | 282 ns | -5.88 ns | -2.79 ns | +0.475 | missed |
+| tt | equaliser | +10 mV | 3.58 us | 166 ns | 5.26 ns | +0.032 | met |
+| tt | equaliser | -10 mV | 3.58 us | -164 ns | -5.5 ns | +0.033 | met |
+| tt | no equaliser | +10 mV | 3.58 us | 166 ns | 151 ns | +0.906 | missed |
+| tt | no equaliser | -10 mV | 3.58 us | -165 ns | -153 ns | +0.928 | missed |
+| ss | equaliser | +10 mV | 185 us | 26.9 us | 7.69 us | +0.286 | missed |
+| ss | equaliser | -10 mV | 185 us | -26.9 us | -7.7 us | +0.287 | missed |
+| ss | no equaliser | +10 mV | 185 us | 26.9 us | 11 us | +0.410 | missed |
+| ss | no equaliser | -10 mV | 185 us | -26.9 us | -11.1 us | +0.411 | missed |
+| ff | equaliser | +10 mV | 318 ns | 6.07 ns | -143 ps | -0.024 | met |
+| ff | equaliser | -10 mV | 318 ns | -6.33 ns | 187 ps | -0.030 | met |
+| ff | no equaliser | +10 mV | 318 ns | 6.12 ns | 3.33 ns | +0.544 | missed |
+| ff | no equaliser | -10 mV | 318 ns | -6.38 ns | -3.43 ns | +0.538 | missed |
 
-The figures are for the blocks/ netlists whose fingerprint (design/runs.py) is 26a9b9f3c73f.
+The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is aa56975f22d9.
