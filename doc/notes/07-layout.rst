@@ -71,3 +71,7 @@ Problems met
 **Taps of one net side by side.** A pfet's and an nfet's tap of the same net whose pads lie 0.4 to 0.6 um apart gave two metal3 risers with a gap under 0.3 um (m3.2). Such taps are given an offset so that both risers share one x. The clearance check covers risers and taps, but not the metal2 jogs, so a PD jog that reached the pad of sw.d1 beside it shorted the two nets once. DRC was clean, and LVS reported PD, sw.d1 and MULBP as one net. PD's riser now stands on the driver's PD pads, which leaves a 0.075 um jog.
 
 **Long gate heads.** The limiter devices (L 3 and L 6) had a poly contact, local interconnect and metal1 along their whole length, over the field, which put about 2.5 fF of PD on VSS. Gates of L 2 and more now get a single contact at the centre, where the gate wire lands.
+
+**Inner nets lose their names in a faulted copy.** Once the models configuration simulated the extracted layout, the planted fault swapped_input_pins, which then changed only blocks/rotor_ota.spice, could no longer be caught. signoff names the nets of an extraction after the schematic only where LVS matches, and the faulted copy's schematic no longer matched the unchanged layout, so the level bench found no node xdut.xota.pd and gave no figure. The layout now carries plain labels on MULP, MULN, MULBP, MULBN, PD, EQ, UPB and DN, the nets that the benches probe, and the fault swaps the pins in the schematic and in the layout alike and rebuilds the layout (``build = "make -B layout"``). A flat Magic extraction of the labelled GDS was checked net by net: each label sits on the net of its name, with the devices that the schematic puts there.
+
+**Inner nodes in the start-up bench.** The start-up bench presets every inner node, and the nodes inside the blocks (xcep.up, xswap.d1 and the rest) have the flat names of the extracted netlist (xcep_up, xswap_d1), so the bench now uses those.
