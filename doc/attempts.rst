@@ -85,6 +85,31 @@ These attempts changed the input stage and the loop timing to bring the ss loop 
 
 The ss period stays above what the benches' windows hold in every attempt, so the gbw, overshoot, stability, static_error, psrr, ripple, follow and startup rows give no figure at ss. The two limits are the sense stage of the trip chain, which carries about 0.5 nA near its trip point at ss, and the nfet-driven edges of the MCswap driver, both 15 to 20 times slower at ss than at tt while the power row caps the tt speed.
 
+Stability at 90% of supply on the drawn core
+--------------------------------------------
+
+On the drawn core the falling 10 mV step at 90% of supply and 15 pF overshoots by 32.49%, against 1.37% on the schematic, while the 10% step gives 0.4318%. At 90% the pull-up phase is the slow one, and each millivolt of error gives about 40 ns between the MULB crossings. With the output nfet carrying about 0.75 uA at OUT = 90%, a single DN packet moves OUT by about twice the error on 15 pF. doc/notes/08-stability-on-the-drawn-core.rst has the runs.
+
+Each attempt was applied in blocks/ and in the size table of layout/rotor_ota.tcl, and ``make layout`` with ``signoff run signoff/rotor_ota.toml`` ended in SIGNOFF PASS every time. The figures come from ``signoff sim signoff/rotor_follower.toml step --corner tt --samples 0 -j 3`` and the same command with ``level`` and ``static``, on the extracted core. Attempt 2 ran ``static`` with ``-j 1`` and ``level`` with ``-j 2``, and attempt 3 ran ``step`` with ``-j 2`` and ``static`` with ``-j 1``, beside each other. The drawn core as committed gives 11.18 kHz, 2.234% and 0.1938% at 15 and 150 pF, stability 0.4318% and 32.49%, and a static error of 0.7857 mV (same commands). ``level`` at ff and ``supply`` at tt were not run, since no attempt was a candidate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result at tt
+   * - 1
+     - Output nfet XMNO W 2.5 to W 1.2 (L 0.5), half the DN charge per packet at every level
+     - Stability 0.4437% and 1.575%; 6.51 kHz, 2.556% and 0.1962% at 15 and 150 pF. Level 5.504, 0.02175 and 3.551 mV, 41.1 nW. Static error 5.136 mV (5.0556, -0.0803 and -0.3082 mV at 10%, 50% and 90%). Not kept, because the static error row is missed.
+   * - 2
+     - Attempt 1 with the decoder's MULBP and MULBN complements doubled (XMP1 and XMP2 W 0.84, XMN1 and XMN2 W 2), so that MULBNN trims less off the DN pulse at 10%
+     - Stability 0.4576% and 1.536%; 6.335 kHz, 2.507% and 0.193%. Level 4.938, 0.02076 and 3.416 mV, 41.86 nW. Static error 4.586 mV (4.5053, -0.0810 and -0.2405 mV). Not kept, for the static error.
+   * - 3
+     - Attempt 2 with XMNO at W 1.8
+     - Stability 0.4528% and 1.408%; 9.76 kHz, 2.301% and 0.2012%. Level 4.755, 0.01936 and 3.416 mV, 41.83 nW. Static error 4.591 mV (4.5054, -0.0852 and -1.7658 mV). Not kept, for the static error.
+
+Every attempt meets the stability row with a wide margin, and every one moves the output at 10% of supply from 0.70 mV to 4.5 to 5.1 mV above the input in the static bench. The lower dead zone at 10% is about 5 mV wide on the drawn core as committed too. Its 0.70 mV comes from the large DN packets of the W 2.5 nfet carrying OUT deep into that zone on its way down, and any smaller packet leaves OUT at the zone's upper edge. The two rows therefore cannot both be met by the output nfet alone. The 10% dead zone has to narrow first, through a shorter lower-path pulse loss or a longer pull-down ramp at 10%, before the nfet can be cut.
+
 Follower error at ff
 --------------------
 
@@ -130,6 +155,8 @@ Static error at tt
 
 The landed core gives 3.151 mV at tt, with the output resting 3.04 mV off at 10% of supply (signoff run of the CI configuration). The cause is the same lower dead zone at 10% as at ff, narrower at tt.
 
+On the drawn core the figure is 0.7857 mV, with 0.6965, -0.0892 and -0.1553 mV at 10%, 50% and 90% of supply (``signoff sim signoff/rotor_follower.toml static --corner tt --samples 0 -j 3``). The row is met, but only because OUT lands deep inside the 10% dead zone (attempts 2 to 4 below, and doc/notes/08-stability-on-the-drawn-core.rst).
+
 .. list-table::
    :header-rows: 1
 
@@ -139,3 +166,14 @@ The landed core gives 3.151 mV at tt, with the output resting 3.04 mV off at 10%
    * - 1
      - Attempt 7 of the follower error at ff (XMNSX W 0.42 L 0.75 on the complementary pfet)
      - 2.989 mV, with 2.909, -0.081 and -0.444 mV at 10%, 50% and 90% of supply (``signoff sim signoff/rotor_follower.toml static --corner tt --samples 0 -j 3``). Met, but not kept, for the step figures above.
+   * - 2
+     - Stability attempt 1 on the drawn core (XMNO W 1.2)
+     - 5.136 mV, with 5.0556, -0.0803 and -0.3082 mV at 10%, 50% and 90%. Not kept.
+   * - 3
+     - Stability attempt 2 (XMNO W 1.2 and the decoder's complements doubled, to shorten the lower path's pulse loss at 10%)
+     - 4.586 mV, with 4.5053, -0.0810 and -0.2405 mV. Not kept.
+   * - 4
+     - Stability attempt 3 (stability attempt 2 with XMNO W 1.8)
+     - 4.591 mV, with 4.5054, -0.0852 and -1.7658 mV. Not kept.
+
+Attempts 2 to 4 are judged on the drawn core with the commands given under "Stability at 90% of supply on the drawn core".
