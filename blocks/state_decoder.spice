@@ -1,7 +1,8 @@
 * state_decoder: UPB low on MULBP high with MULBN low, DN high on the reverse
 .subckt state_decoder VDD VSS EN MULBP MULBN UPB DN
 
-* input complements, nfet 4x the pfet width to balance full drive (329 against 1390 nA at tt)
+* input complements, minimum pfet against a W 1 nfet (329 against 1390 nA full drive at tt)
+* MULBPN drives nothing; its inverter gives MULBP the same load as MULBN
 XMP1 MULBPN MULBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 MULBPN MULBP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 MULBNN MULBN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -27,21 +27,21 @@ A block run is `CORNERS=NAME python3 design/SCRIPT.py`, whose own result and log
 
 | Block | Bench | Crossing | Figures | Status |
 |---|---|---|---|---|
-| mcswap_driver | design/decks/tdelay.sp | ff_low_hot | t_D 53.4 ns (PD rising), 64.9 ns (PD falling) | met |
-| c_element, trip_inverter | design/decks/slopes.sp | ff_low_hot | ratio 2.73, 2.09, 1.1 at 10%, 50%, 90% | missed |
-| state_decoder, output_stage | design/decks/pulse_loss.sp | ff_low_hot | dead zone 63.1 mV (raise), 18.9 mV (lower) | missed |
-| equaliser | design/decks/carried.sp | ff_low_hot | carried -0.039, -0.045 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | ff_low_hot | 10%: 63.65 mV, 365.8 nW; 50%: 6.176 mV, 358.5 nW; 90%: 14.14 mV, 372.1 nW | missed |
-| mcswap_driver | design/decks/tdelay.sp | ss_high_hot | t_D 93.9 ns (PD rising), 123 ns (PD falling) | met |
-| c_element, trip_inverter | design/decks/slopes.sp | ss_high_hot | ratio 23.8, 2.31, 7.15 at 10%, 50%, 90% | missed |
-| state_decoder, output_stage | design/decks/pulse_loss.sp | ss_high_hot | dead zone 6.27 mV (raise), 19 mV (lower) | missed |
-| equaliser | design/decks/carried.sp | ss_high_hot | carried +0.072, +0.080 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | ss_high_hot | 10%: 1.017 mV, 31.66 nW; 50%: 0.05592 mV, 30.97 nW; 90%: 4.835 mV, 55.71 nW | met |
-| mcswap_driver | design/decks/tdelay.sp | ff_high_cold | t_D 36.2 ns (PD rising), 44.3 ns (PD falling) | met |
-| c_element, trip_inverter | design/decks/slopes.sp | ff_high_cold | ratio 1.06, 2.5, 62.7 at 10%, 50%, 90% | missed |
-| state_decoder, output_stage | design/decks/pulse_loss.sp | ff_high_cold | dead zone 10.1 mV (raise), 20 mV (lower) | missed |
-| equaliser | design/decks/carried.sp | ff_high_cold | carried +0.014, +0.008 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | ff_high_cold | 10%: 11.15 mV, 177.7 nW; 50%: 0.03346 mV, 107.6 nW; 90%: 1.531 mV, 103.4 nW | met |
+| mcswap_driver | design/decks/tdelay.sp | ff_low_hot | t_D 61.1 ns (PD rising), 78.6 ns (PD falling) | met |
+| c_element, trip_inverter | design/decks/slopes.sp | ff_low_hot | ratio 2.64, 1.93, 1.11 at 10%, 50%, 90% | missed |
+| state_decoder, output_stage | design/decks/pulse_loss.sp | ff_low_hot | ff_low_hot: dt up to 2.566e-07 s leaves too little of the 1e-06 s slot | could not run |
+| equaliser | design/decks/carried.sp | ff_low_hot | carried -0.038, -0.043 at vD +10 mV, -10 mV | met |
+| rotor_follower | benches/level.sp | ff_low_hot | 10%: 64.84 mV, 364.7 nW; 50%: 6.177 mV, 358.1 nW; 90%: 14.12 mV, 370.3 nW | missed |
+| mcswap_driver | design/decks/tdelay.sp | ss_high_hot | t_D 100 ns (PD rising), 138 ns (PD falling) | met |
+| c_element, trip_inverter | design/decks/slopes.sp | ss_high_hot | ratio 21.2, 2.3, 6.48 at 10%, 50%, 90% | missed |
+| state_decoder, output_stage | design/decks/pulse_loss.sp | ss_high_hot | dead zone 6.54 mV (raise), 28.1 mV (lower) | missed |
+| equaliser | design/decks/carried.sp | ss_high_hot | carried +0.139, +0.143 at vD +10 mV, -10 mV | met |
+| rotor_follower | benches/level.sp | ss_high_hot | 10%: 0.9654 mV, 31.15 nW; 50%: 0.05612 mV, 30.43 nW; 90%: 4.947 mV, 54.91 nW | met |
+| mcswap_driver | design/decks/tdelay.sp | ff_high_cold | t_D 39.2 ns (PD rising), 51.5 ns (PD falling) | met |
+| c_element, trip_inverter | design/decks/slopes.sp | ff_high_cold | ratio 1.05, 2.45, 54.5 at 10%, 50%, 90% | missed |
+| state_decoder, output_stage | design/decks/pulse_loss.sp | ff_high_cold | dead zone 11.7 mV (raise), 28.1 mV (lower) | missed |
+| equaliser | design/decks/carried.sp | ff_high_cold | carried +0.022, +0.019 at vD +10 mV, -10 mV | met |
+| rotor_follower | benches/level.sp | ff_high_cold | 10%: 6.402 mV, 175.8 nW; 50%: 0.03341 mV, 107 nW; 90%: 1.388 mV, 102 nW | met |
 | mcswap_driver | design/decks/tdelay.sp | sf | PD does not settle within the longest half period at sf (32 us) | could not run |
 | c_element, trip_inverter | design/decks/slopes.sp | sf | not run, as it reads the tdelay run, which could not run here | could not run |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | sf | not run, as it reads the tdelay run, which could not run here | could not run |
@@ -50,19 +50,19 @@ A block run is `CORNERS=NAME python3 design/SCRIPT.py`, whose own result and log
 | mcswap_driver | design/decks/tdelay.sp | fs | PD does not settle within the longest half period at fs (32 us) | could not run |
 | c_element, trip_inverter | design/decks/slopes.sp | fs | not run, as it reads the tdelay run, which could not run here | could not run |
 | state_decoder, output_stage | design/decks/pulse_loss.sp | fs | not run, as it reads the tdelay run, which could not run here | could not run |
-| equaliser | design/decks/carried.sp | fs | carried -0.002, -0.002 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | fs | 10%: no figure (level_post.py: not settled: mean 0.169822 then 0.168067 over the two halves of the 70 us window before 500 us (tolerance 0.001)); 50%: 2.524 mV, 264.8 nW; 90%: no figure (level_post.py: not settled: mean -0.0864515 then -0.0804592 over the two halves of the 70 us window before 500 us (tolerance 0.001)) | could not run |
-| mcswap_driver | design/decks/tdelay.sp | ff_rc_high | t_D 27.8 ns (PD rising), 28.8 ns (PD falling) | met |
-| c_element, trip_inverter | design/decks/slopes.sp | ff_rc_high | ratio 1.34, 1.35, 2.24 at 10%, 50%, 90% | missed |
-| state_decoder, output_stage | design/decks/pulse_loss.sp | ff_rc_high | dead zone 9.98 mV (raise), 18.5 mV (lower) | missed |
-| equaliser | design/decks/carried.sp | ff_rc_high | carried -0.028, -0.033 at vD +10 mV, -10 mV | met |
-| rotor_follower | benches/level.sp | ff_rc_high | 10%: 42.41 mV, 786.3 nW; 50%: 6.014 mV, 716.2 nW; 90%: 8.349 mV, 782.7 nW | missed |
-| mcswap_driver | design/decks/tdelay.sp | ss_rc_low | t_D 1.06 us (PD rising), 3.09 us (PD falling) | met |
-| c_element, trip_inverter | design/decks/slopes.sp | ss_rc_low | ratio 102, 2.63, 35.5 at 10%, 50%, 90% | missed |
-| state_decoder, output_stage | design/decks/pulse_loss.sp | ss_rc_low | dead zone 12.1 mV (raise), 23.1 mV (lower) | missed |
-| equaliser | design/decks/carried.sp | ss_rc_low | carried +0.228, +0.229 at vD +10 mV, -10 mV | missed |
+| equaliser | design/decks/carried.sp | fs | carried -0.001, -0.000 at vD +10 mV, -10 mV | met |
+| rotor_follower | benches/level.sp | fs | 10%: no figure (level_post.py: not settled: mean 0.168441 then 0.166642 over the two halves of the 70 us window before 500 us (tolerance 0.001)); 50%: 2.52 mV, 264.5 nW; 90%: no figure (level_post.py: not settled: mean -0.0856021 then -0.0794972 over the two halves of the 70 us window before 500 us (tolerance 0.001)) | could not run |
+| mcswap_driver | design/decks/tdelay.sp | ff_rc_high | t_D 30.3 ns (PD rising), 32.9 ns (PD falling) | met |
+| c_element, trip_inverter | design/decks/slopes.sp | ff_rc_high | ratio 1.32, 1.34, 2.14 at 10%, 50%, 90% | missed |
+| state_decoder, output_stage | design/decks/pulse_loss.sp | ff_rc_high | dead zone 11.3 mV (raise), 25.4 mV (lower) | missed |
+| equaliser | design/decks/carried.sp | ff_rc_high | carried -0.025, -0.030 at vD +10 mV, -10 mV | met |
+| rotor_follower | benches/level.sp | ff_rc_high | 10%: 52.89 mV, 783.2 nW; 50%: 6.436 mV, 705.4 nW; 90%: 6.847 mV, 807.7 nW | missed |
+| mcswap_driver | design/decks/tdelay.sp | ss_rc_low | t_D 1.15 us (PD rising), 3.45 us (PD falling) | met |
+| c_element, trip_inverter | design/decks/slopes.sp | ss_rc_low | ratio 87.3, 2.6, 32.6 at 10%, 50%, 90% | missed |
+| state_decoder, output_stage | design/decks/pulse_loss.sp | ss_rc_low | dead zone 13.4 mV (raise), 36.1 mV (lower) | missed |
+| equaliser | design/decks/carried.sp | ss_rc_low | carried +0.295, +0.297 at vD +10 mV, -10 mV | missed |
 | rotor_follower | benches/level.sp | ss_rc_low | 10%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.225) between 0.00043 and 0.0005 s, need at least 10); 50%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.225) between 0.00043 and 0.0005 s, need at least 10); 90%: no figure (level_post.py: 0 whole periods (0 rising crossings of 0.225) between 0.00043 and 0.0005 s, need at least 10) | could not run |
 
-Of 35 runs, 12 met, 13 missed and 10 could not run.
+Of 35 runs, 12 met, 12 missed and 11 could not run.
 
-The figures are for the blocks/ netlists whose fingerprint (design/runs.py) is 26a9b9f3c73f.
+The figures are for the blocks/ netlists, whose fingerprint (design/runs.py) is 0481528a3ef4.
