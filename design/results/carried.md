@@ -20,4 +20,4 @@ The no equaliser rows use a copy of the netlist with the equaliser's EQ input ti
 | ff | no equaliser | +10 mV | 318 ns | 6.12 ns | 3.33 ns | +0.544 | missed |
 | ff | no equaliser | -10 mV | 318 ns | -6.38 ns | -3.43 ns | +0.538 | missed |
 
-The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is aa56975f22d9.
+The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is 557ba03fddd7.

@@ -15,4 +15,4 @@ rotor_follower runs with EN held low through 10 kohm from the start, its input t
 | ff (0.55 V, 70 C) | 50% | +13.9 mV/ms | 259 nA | 142 nW |
 | ff (0.55 V, 70 C) | 90% | +8.7 mV/ms | 258 nA | 142 nW |
 
-The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is aa56975f22d9.
+The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is 557ba03fddd7.

@@ -13,4 +13,4 @@ Note that the loop leaves an output inside its dead zone alone, so a shift small
 | ss (0.45 V, 0 C) | +0.0890 mV | +0.0890 mV | -0.0016 mV | +0.0001 mV | met | 0.193 mV | 3000 us |
 | ff (0.55 V, 70 C) | +7.8658 mV | +6.6472 mV | -0.0002 mV | +1.2186 mV | missed | 12.2 mV | 100 us |
 
-The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is aa56975f22d9.
+The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is 557ba03fddd7.

@@ -25,4 +25,4 @@ The fine sweep, every third point, as dt and the charge over I_ON x dt:
 | ff | raise | 466 ps: 0.02 | 9.46 ns: 0.55 | 18.5 ns: 0.76 | 27.5 ns: 0.82 | 36.5 ns: 0.85 | 45.6 ns: 0.87 |
 | ff | lower | 2.58 ns: 0.00 | 11.6 ns: 0.10 | 20.6 ns: 0.54 | 29.6 ns: 0.68 | 38.6 ns: 0.76 | 47.6 ns: 0.80 |
 
-The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is aa56975f22d9.
+The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is 557ba03fddd7.

@@ -17,4 +17,4 @@ The swing is how far MUL runs past the trip point before PD swaps, slope x t_D, 
 | ff | 50% | 252 mV | 1.678 | 1.25 | 1.34 | met | 48.4 mV | 38.8 mV |
 | ff | 90% | 252 mV | 1.008 | 2.162 | 2.14 | missed | 29.1 mV | 67.2 mV |
 
-The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is aa56975f22d9.
+The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is 557ba03fddd7.

@@ -20,4 +20,4 @@ t_D is meant to track I_ON over corners, so the ss to ff spread of t_D should ma
 | 1 / I_ON MPO | 248 |
 | 1 / I_ON MNO | 77.9 |
 
-The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is aa56975f22d9.
+The figures are for the blocks/ netlists with the layout's wiring on the loop nets, whose fingerprint (design/runs.py) is 557ba03fddd7.
