@@ -29,35 +29,54 @@ Straight arrows are the direct input devices of each C-element and wavy ones the
 
 ## Results
 
-Figures from `signoff run signoff/rotor_follower.toml` on a clean clone of this commit (the CI run), all on the schematic (transistors with junction areas and estimated wire loads, no layout yet). tt is 0.5 V and 27 C, ss 0.45 V and 0 C, ff 0.55 V and 70 C. A dash is a run that gave no figure; the reason is in signoff/pending.
+Figures from `signoff run signoff/rotor_follower.toml` on a clone of commit 8cf2dce (run on this machine before the closing CI run, which gives the same figures), all on the drawn core: every bench simulates the netlist that Magic extracts from layout/rotor_ota.tcl with capacitance only, and the kit cells of the benches from the kit's own layout. tt is 0.5 V and 27 C, ss 0.45 V and 0 C, ff 0.55 V and 70 C. A dash is a run that gave no figure; the reason is in signoff/pending. The schematic column gives the figures at tt before the core was drawn, with estimated wire loads (CI run of commit 7aaeab9).
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| gbw, 150 pF | at least 2 kHz | 11.1 kHz | - | - | open (ss, ff) |
-| overshoot, 15 and 150 pF | at most 15% | 9.09%, 0.156% | - | - | open (ss, ff) |
-| stability, 15 pF at 10% and 90% | at most 15% | 0.483%, 1.37% | - | - | open (ss, ff) |
-| static_error, 15 pF | at most 3 mV | 3.151 mV | - | - | open |
-| offset, 20 samples at tt | within 20 mV | - (19 samples: mean 2.0, sigma 15.8, mean plus three sigma 49.4 mV) | | | open |
-| psrr, 150 pF | at least 34 dB | 45.24 dB | - | - | open (ss, ff) |
-| ripple, 150 pF | at most 2 mV | 0.0242 mV | - | 0.998 mV | open (ss) |
-| power, tt only | at most 300 nW | 35.18 nW (worst of 10, 50, 90%) | | | met |
-| follow_tt, 150 pF | at most 20 mV | 3.186 mV (worst of 10, 50, 90%) | | | met |
-| follow, 150 pF | at most 20 mV | 3.186 mV | - | 51.28 mV at 10% | open |
-| startup, presets 0 and 1 | at most 250 us | 26.76, 28.2 us | - | 37.09, 36.52 us | open (ss) |
-| model_gbw | at most 25% | | | | open (no model yet) |
-| thd (stretch) | at most 1% | | | | not built (model) |
-| static_error_mismatch (own row, 5 samples) | at most 3 mV | 12.4 to 32.8 mV, two samples no figure | | | open |
-| psrr_mismatch (own row, 5 samples) | at least 34 dB | 18.0 to 27.9 dB | | | open |
+| Row | Limit | tt | ss | ff | tt, schematic | Status |
+|---|---|---|---|---|---|---|
+| gbw, 150 pF | at least 2 kHz | 11.17 kHz | - | - | 11.1 kHz | open (ss, ff) |
+| overshoot, 15 and 150 pF | at most 15% | 0.320%, 0.194% | - | 4.27% (15 pF), - | 9.09%, 0.156% | open (ss, ff) |
+| stability, 15 pF at 10% and 90% | at most 15% | 0.432%, 6.00% | - | - | 0.483%, 1.37% | open (ss, ff) |
+| static_error, 15 pF | at most 3 mV | 1.317 mV | - | - | 3.151 mV | open (ss, ff) |
+| offset, 20 samples at tt | within 20 mV | - (16 samples: mean -1.36, sigma 8.79, mean minus three sigma -27.7 mV) | | | - (19 samples: mean 2.0, sigma 15.8 mV) | open |
+| psrr, 150 pF | at least 34 dB | 45.13 dB | - | - | 45.24 dB | open (ss, ff) |
+| ripple, 150 pF | at most 2 mV | 0.0300 mV | - | 0.984 mV | 0.0242 mV | open (ss) |
+| power, tt only | at most 300 nW | 41.09 nW (worst of 10, 50, 90%) | | | 35.18 nW | met |
+| follow_tt, 150 pF | at most 20 mV | 5.317 mV (worst of 10, 50, 90%) | | | 3.186 mV | met |
+| follow, 150 pF | at most 20 mV | 5.317 mV | - | 55.8 mV at 10% | 3.186 mV | open (ss, ff) |
+| startup, presets 0 and 1 | at most 250 us | 38.73, 40.87 us | - | 28.48, 28.74 us | 26.76, 28.2 us | open (ss) |
+| model_gbw | at most 25% | | | | | open (no model yet) |
+| thd (stretch) | at most 1% | | | | | not built (model) |
+| static_error_mismatch (own row, 5 samples) | at most 3 mV | 2.57 to 45.5 mV, one sample no figure | | | 12.4 to 32.8 mV | open |
+| psrr_mismatch (own row, 5 samples) | at least 34 dB | 16.8 to 38.1 dB | | | 18.0 to 27.9 dB | open |
 
-At ff the power is 698 to 813 nW (the power row is judged at tt only). With EN low the hold node drifts by 0.1 mV per ms at tt and by up to 16 mV per ms at ff on 150 pF (design/results/droop.md). The design runs at tt (design/results/) give t_D of 102 ns (PD rising) and 136 ns (PD falling), an open-loop f0 of about 320 kHz, a C-element slope ratio of 2.9, 1.6 and 29.7 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.02 with the equaliser (0.66 without). The decoder loses pulses shorter than 26 ns (raise) and 44 ns (lower) at tt, and the kickback through a 100 kohm source shifts the output by at most 0.067 mV (at ff, design/results/kickback.md). Over 200 mismatch samples at tt (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 2.10 mV and a sigma of 13.9 mV over the 197 samples that give a figure, so mean plus and minus three sigma spans -39.5 to 43.7 mV. Three samples (seeds 4, 80 and 185) gave no figure, because their loop runs only 9 whole periods in the 70 us window.
+The 15 pF step figures at tt move by a charge packet with small changes outside the core. Before the kit cells of the benches were extracted (same core, EN driver from the kit's SPICE netlist), the same run gave 2.23% overshoot at 15 pF, stability 32.5% at 90% of supply and a static error of 0.786 mV. One packet of the output nfet moves a 15 pF node by several millivolts at 90% of supply, so where the first packet lands decides these figures (doc/notes/08-stability-on-the-drawn-core.rst).
 
-The crossings run (`make crossings`, design/results/crossings.md) met 12 of its 35 runs. The level bench met the follow limit at ss_high_hot and ff_high_cold, missed it at ff_low_hot (63.7 mV at 10% of supply) and ff_rc_high (42.4 mV at 10%), and gave no figure at sf, fs and ss_rc_low. At sf the mcswap_driver never raises PD, so the core does not oscillate, and at ss_rc_low too few periods fit in the bench, as at ss.
+At ff the power is 757 to 838 nW (the power row is judged at tt only). With EN low the hold node drifts by 0.1 mV per ms at tt and by up to 16 mV per ms at ff on 150 pF (design/results/droop.md). The design runs (design/results/, `make design`, the blocks with the layout's wiring lumped on the loop nets) give at tt a t_D of 111 ns (PD rising) and 158 ns (PD falling), an open-loop period of 3.58 us (about 280 kHz), a C-element slope ratio of 2.8, 1.6 and 27 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.03 with the equaliser (0.9 without). The decoder loses pulses shorter than 33 ns (raise) and 67 ns (lower) at tt. The kickback through a 100 kohm source shifts the output by at most 0.0001 mV at tt and ss and by 1.22 mV at ff (design/results/kickback.md).
+
+Over 200 mismatch samples at tt (`make mismatch_200`, design/results/mismatch_200.md) the offset of the schematic with estimated wire loads had a mean of 2.10 mV and a sigma of 13.9 mV over the 197 samples that gave a figure. The 20-sample offset row on the drawn core gives a sigma of 8.79 mV over 16 samples. Four samples give no figure, because their loop runs only 7 or 9 whole periods in the 70 us window.
+
+The crossings run on the drawn core (`make crossings`, design/results/crossings.md) met 12 of its 35 runs. The level bench met the follow limit at ss_high_hot and ff_high_cold, missed it at ff_low_hot (64.8 mV at 10% of supply) and ff_rc_high (52.9 mV at 10%), and gave no figure at sf, fs and ss_rc_low. At sf and fs the mcswap_driver's PD does not settle within 32 us in the block run and the level bench finds no whole period or an unsettled output, and at ss_rc_low too few periods fit in the bench, as at ss.
 
 A revised core with balanced input pairs ran the loop 13 times faster at ss but lost its gain at 10% of supply, so it was not kept (doc/notes/06-balanced-input-stage.rst, doc/attempts.rst).
 
+## Layout
+
+rotor_ota is drawn by one Magic script, layout/rotor_ota.tcl, on the kit's device generators with every wire placed by coordinate; `make layout` writes build/layout/rotor_ota.gds, which is not committed. The two C-elements and their trip inverters are mirror images about the core's vertical axis. doc/notes/07-layout.rst describes the floorplan and the wiring.
+
+![rotor_ota layout](doc/layout.png)
+
+`signoff run signoff/rotor_ota.toml` (kind analog) checks the drawn core alone: no DRC violation in Magic's and KLayout's decks, an LVS match of 81 devices and 6 ports, a wiring capacitance of 230 fF, an area of 2092 um2 against a 3500 um2 goal, and the supply current with EN low (3.07 nA at tt, 0.026 nA at ss, 258 nA at ff, against a project limit of 500 nA). Its planted fault leaves out the via3 to the t_D element's MIM top plate, which LVS catches.
+
+| View | Where |
+|---|---|
+| SPICE schematic | blocks/, one block a file |
+| Layout | layout/rotor_ota.tcl, built by `make layout` |
+| Extracted netlist | `make extracted` (`signoff extract signoff/rotor_ota.toml rotor_ota`), build/extracted/rotor_ota.spice |
+| Datasheet | doc/datasheet.rst |
+
 ## Commands
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with ngspice 45, Magic and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 On a fresh machine, simulate the follower at the typical corner and print its figures:
 
@@ -69,7 +88,7 @@ Run the tests (this is what .ci/run calls after installing numpy, scipy, matplot
 
     make test
 
-`make test` runs pytest, prints signoff/pending and then runs `signoff run` on every configuration in signoff/. Other targets: `make tables` (gm/ID and inverter delay tables in sizing/tables/, and the t_D element's delay in design/results/tdelay.md), `make design` (all design runs, results in design/results/), `make budget` (the error and power budget) and `make plots` (the datasheet plots, after a signoff run).
+`make test` runs pytest, builds the layout, prints signoff/pending and then runs `signoff run` on every configuration in signoff/ (signoff/rotor_follower.toml for the follower's rows, signoff/rotor_ota.toml for the drawn core alone). Other targets: `make tables` (gm/ID and inverter delay tables in sizing/tables/, and the t_D element's delay in design/results/tdelay.md), `make design` (all design runs, results in design/results/), `make budget` (the error and power budget), `make plots` (the datasheet plots, after a signoff run), `make layout`, `make extracted` and `make layout_png` (doc/layout.png from the built GDS). The design runs load the loop nets with the layout's extracted wiring, so they build the layout and its extraction first.
 
 Two longer design runs stay outside CI. `make mismatch_200` runs the offset bench at tt and 15 pF for 200 fixed-seed mismatch samples, two ngspice runs at a time, and writes design/results/mismatch_200.md and .csv (`make mismatch_200 SAMPLES=4` is a quick check that writes to build/ instead). `make crossings` runs each block's shortest design run and the level bench once at the crossing corners of design/crossings.toml and writes design/results/crossings.md. A design run can also be asked for other corners on its own, for example `CORNERS=crossings make -C design tdelay` (design/Makefile says how).
 
