@@ -184,10 +184,8 @@ def trip_point(vin, vout, vdd):
         raise DesignError(str(error)) from None
 
 
-def wire_loads(text):
-    """Wire capacitors of rotor_ota by node, in farads, from its netlist text."""
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
-    loads = {}
+def rotor_ota_capacitors(text):
+    """(line, fields) of every capacitor card inside the rotor_ota subcircuit of a netlist text."""
     inside = False
     for line in text.splitlines():
         fields = line.split()
@@ -199,11 +197,19 @@ def wire_loads(text):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword.startswith("c"):
-            match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpn]?)", fields[3].lower()) if len(fields) == 4 else None
-            value = float(match.group(1)) * units.get(match.group(2), 1.0) if match else None
-            if value is None or fields[2].lower() != "vss" or not 0 < value < 1e-9:
-                raise DesignError(f"rotor_ota wire load line not understood: {line.strip()}")
-            loads[fields[1].lower()] = value
+            yield line, fields
+
+
+def wire_loads(text):
+    """Wire capacitors of rotor_ota by node, in farads, from its netlist text."""
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    loads = {}
+    for line, fields in rotor_ota_capacitors(text):
+        match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpn]?)", fields[3].lower()) if len(fields) == 4 else None
+        value = float(match.group(1)) * units.get(match.group(2), 1.0) if match else None
+        if value is None or fields[2].lower() != "vss" or not 0 < value < 1e-9:
+            raise DesignError(f"rotor_ota wire load line not understood: {line.strip()}")
+        loads[fields[1].lower()] = value
     if not loads:
         raise DesignError("no wire loads found in rotor_ota")
     return loads
@@ -219,25 +225,15 @@ LOOP_NETS = ("mulp", "muln", "mulbp", "mulbn", "pd", "eq", "upb", "dn", "out")
 def net_wiring(text):
     """Total extracted capacitance on each net of rotor_ota, in farads, keyed by lower-case net name."""
     totals = {}
-    inside = False
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "rotor_ota"
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c"):
-            try:
-                value = float(fields[3]) if len(fields) == 4 else None
-            except ValueError:
-                value = None
-            if value is None or not 0 < value < 1e-9 or fields[1].lower() == fields[2].lower():
-                raise DesignError(f"extracted capacitor not understood: {line.strip()}")
-            for net in fields[1:3]:
-                totals[net.lower()] = totals.get(net.lower(), 0.0) + value
+    for line, fields in rotor_ota_capacitors(text):
+        try:
+            value = float(fields[3]) if len(fields) == 4 else None
+        except ValueError:
+            value = None
+        if value is None or not 0 < value < 1e-9 or fields[1].lower() == fields[2].lower():
+            raise DesignError(f"extracted capacitor not understood: {line.strip()}")
+        for net in fields[1:3]:
+            totals[net.lower()] = totals.get(net.lower(), 0.0) + value
     if not totals:
         raise DesignError("no capacitors found in the extracted rotor_ota")
     return totals

@@ -753,9 +753,9 @@ square via3 $d1_x $d1_y 0.32
 rect metal4 [expr {$mim_x + 1.6}] [expr {$mim_y - 0.2}] [expr {$vss_x(r) + 0.2}] [expr {$mim_y + 0.2}]
 square via3 $vss_x(r) $mim_y 0.32
 
-# ports
-set i 1
-foreach net $ports {
+# label at the left end of the net's first track
+proc track_label {net} {
+    global channels points
     foreach channel [dict keys $channels] {
         if {[info exists points($channel,$net)]} break
     }
@@ -763,21 +763,19 @@ foreach net $ports {
     set ty [track_y $channel $net]
     box values [um [expr {$x - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$ty + 0.1}]]
     label $net FreeSans 0.2 0 0 0 c metal2
+}
+
+# ports
+set i 1
+foreach net $ports {
+    track_label $net
     port make $i
     incr i
 }
 
 # Inner nets that the benches probe get plain labels, so they keep their names in an
 # extraction that is not matched to the schematic.
-foreach net {MULP MULN MULBP MULBN PD EQ UPB DN} {
-    foreach channel [dict keys $channels] {
-        if {[info exists points($channel,$net)]} break
-    }
-    set x [expr {[tcl::mathfunc::min {*}$points($channel,$net)] - 0.15}]
-    set ty [track_y $channel $net]
-    box values [um [expr {$x - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$ty + 0.1}]]
-    label $net FreeSans 0.2 0 0 0 c metal2
-}
+foreach net {MULP MULN MULBP MULBN PD EQ UPB DN} { track_label $net }
 
 puts [format "rotor_ota: %d devices, %.2f x %.2f um" [llength [array names dev *,type]] \
     [expr {$xmax - $xmin}] [expr {-$ybottom}]]
