@@ -147,6 +147,9 @@ Attempts 2 to 7 were judged on the schematic with estimated wire loads, before t
    * - 8
      - Attempt 7 on the drawn core: XMNSX added to both C-elements in layout/rotor_ota.tcl (82 devices, DRC clean and LVS matched by ``signoff run signoff/rotor_ota.toml``), every row on the extracted netlist
      - ff: 35.09, 6.272 and 12.43 mV, against 55.8, 6.331 and 12.49 mV for the drawn core without XMNSX. tt: 5.279, 0.0246 and 3.454 mV, 44.2 nW (5.316, 0.0188 and 3.552 mV, 41.1 nW without); 8.91 kHz, 4.71% at 15 pF, stability 0.404% and 68.3% (11.18 kHz, 2.23%, 0.432% and 32.5% without). Same commands on the drawn core. The follow row still misses at ff and the 90% step at tt rings harder, so not kept.
+   * - 9
+     - Attempt 8 with the decoder's DN pull-up stack (XMP7 to XMP9) at W 1.26, as in attempt 2, on the drawn core (82 devices, ``signoff run signoff/rotor_ota.toml`` ended SIGNOFF PASS)
+     - ff: 32.35, 3.875 and 12.7 mV. tt: 4.472, 0.0241 and 3.44 mV, 44.9 nW; 8.96 kHz, 11.0% at 15 pF and 0.174% at 150 pF, stability 0.404% and 44.9% (``signoff sim ... level --corner ff``, ``level --corner tt`` and ``step --corner tt``, ``--samples 0 -j 5``, on a copy of the project). The follow row still misses at ff, so not kept.
 
 With its own limiter on the complementary pfet the follow row holds at ff (attempt 7), but every limiter strong enough for that costs a few percent of gain-bandwidth at tt and moves the 15 pF overshoot. The overshoot moves by up to 3% between attempts 5, 6 and 7 with no trend in the limiter's length, since one charge packet is about 1 mV on 15 pF, so the 15 pF figure resolves the change only to about a packet.
 
