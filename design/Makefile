@@ -6,15 +6,15 @@ COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py $(EXTRACTED)
 
 SAMPLES ?= 200
 
-.PHONY: all slopes carried tdelay kickback pulse_loss droop mismatch_200 crossings
+.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain mismatch_200 crossings
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
 
-all: tdelay slopes carried kickback pulse_loss droop
+all: tdelay slopes carried kickback pulse_loss droop chain gain
 
 # Every run loads the loop nets with the layout's wiring, so the extraction comes first.
-tdelay slopes carried kickback pulse_loss droop crossings: $(EXTRACTED)
+tdelay slopes carried kickback pulse_loss droop chain gain crossings: $(EXTRACTED)
 
 $(EXTRACTED): ../layout/rotor_ota.tcl $(wildcard ../blocks/*.spice)
 	$(MAKE) -C .. extracted
@@ -41,6 +41,13 @@ droop:
 # the dead zone takes t_D from the tdelay CSV
 pulse_loss: results/tdelay.csv
 	$(PYTHON) pulse_loss.py
+
+# the chain delay is judged against t_D/3 from the tdelay CSV
+chain: results/tdelay.csv
+	$(PYTHON) chain.py
+
+gain:
+	$(PYTHON) gain.py
 
 # Offset over SAMPLES fixed-seed mismatch samples at tt, through signoff sim on two cores. Only the full 200
 # samples write design/results/mismatch_200.md and .csv, and a check with fewer (SAMPLES=4) writes to
