@@ -103,7 +103,8 @@ def report(samples, load, command, blocks_note):
         f"with a {capacitance(load)} hold node, once for each mismatch sample that signoff draws. The samples use the seeds "
         f"{seeds}, which signoff fixes, and the seed of each sample is in the CSV beside this file with its figure. "
         "Sigma is the sample standard deviation (n - 1), taken over the samples that gave a figure. A sample that "
-        "gave none is counted as failed and listed below with the reason from its run.",
+        "gave none is counted as failed and listed below with the reason from its run. signoff simulates the "
+        "cells as the configuration lists them, so rotor_ota is its extracted layout with capacitance only.",
         "",
         f"The run was `{command}`.",
         "",
