@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""t_D of the mcswap_driver and the EQ pulse at each corner, beside the output stage's full-drive current."""
+"""t_D of the mcswap_driver and the EQ pulse at each corner, beside the output stage's full drive at three OUT levels."""
+
+import pathlib
+import re
 
 import numpy as np
 
@@ -14,6 +17,17 @@ STEPS_PER_HALF = 4000
 SETTLED = 0.05  # of VDD from the rail at the end of each half period
 
 CSV_NAME = "tdelay.csv"
+
+# OUT held at these percentages of the supply, each on its own output_stage
+LEVELS = (10, 50, 90)
+DEVICES = {"p": "MPO", "n": "MNO"}
+CURRENT_NAMES = [f"i({source}{level})" for level in LEVELS for source in ("vpull", "vpush")]
+
+# drive floors at ss, weak device at its far rail and I_ON x G at mid-supply
+FLOOR_CORNER = "ss"
+FLOOR_ION = 0.23e-6
+FLOOR_ION_G = 5.7e-6
+GAIN_MD = runs.HERE / "results" / "gain.md"
 
 
 def make_run(corner, half, loads, blocks, attempt):
@@ -50,9 +64,27 @@ def settled(time, pd, vdd, stop, high):
     return value > (1 - SETTLED) * vdd if high else value < SETTLED * vdd
 
 
+def full_drive(time, data, start, stop):
+    """I_ON of MPO and MNO at each OUT level as {"ion_p_10": A, ...}, averaged over [start, stop].
+
+    MPO's current leaves its vpull source, so that source reads it negative.
+    """
+    missing = [name for name in CURRENT_NAMES if name not in data]
+    if missing:
+        raise runs.DesignError(f"no trace of {', '.join(missing)}")
+    currents = {}
+    for level in LEVELS:
+        currents[f"ion_p_{level}"] = -window_mean(time, data[f"i(vpull{level})"], start, stop)
+        currents[f"ion_n_{level}"] = window_mean(time, data[f"i(vpush{level})"], start, stop)
+    wrong = [f"{key} {value:.4g} A" for key, value in currents.items() if not (np.isfinite(value) and value > 0)]
+    if wrong:
+        raise runs.DesignError(f"full-drive currents with the wrong sign: {', '.join(wrong)}")
+    return currents
+
+
 def measure(folder, corner, half):
     """t_D after both MULB fall (PD rising) and after both rise (PD falling), EQ widths and full-drive currents."""
-    data = load_wrdata(folder / "tdelay.txt", ["v(mulbp)", "v(mulbn)", "v(pd)", "v(equalise)", "i(vpull)", "i(vpush)"])
+    data = load_wrdata(folder / "tdelay.txt", ["v(mulbp)", "v(mulbn)", "v(pd)", "v(equalise)"] + CURRENT_NAMES)
     time = data["time"]
     vdd = corner.vdd
     traces = (data["v(mulbp)"], data["v(mulbn)"], data["v(pd)"], data["v(equalise)"])
@@ -64,24 +96,87 @@ def measure(folder, corner, half):
     td_rise, eq_rise = edge_delay(time, *traces, vdd, rising_start, falling_start, "fall")
     td_fall, eq_fall = edge_delay(time, *traces, vdd, falling_start, stop, "rise")
 
-    pull_up = -window_mean(time, data["i(vpull)"], half, stop)
-    pull_down = window_mean(time, data["i(vpush)"], half, stop)
-    if pull_up <= 0 or pull_down <= 0:
-        raise runs.DesignError(
-            f"{folder}: full-drive currents {pull_up:.4g} A and {pull_down:.4g} A have the wrong sign"
-        )
+    try:
+        currents = full_drive(time, data, half, stop)
+    except runs.DesignError as error:
+        raise runs.DesignError(f"{folder}: {error}") from None
     return {
         "td_pd_rise": td_rise,
         "td_pd_fall": td_fall,
         "eq_after_rise": eq_rise,
         "eq_after_fall": eq_fall,
-        "ion_p": pull_up,
-        "ion_n": pull_down,
+        "ion_p": currents["ion_p_50"],
+        "ion_n": currents["ion_n_50"],
+        **currents,
     }
+
+
+# drive floors
+
+def read_gain(netlist, path=GAIN_MD, corner=FLOOR_CORNER, level="50%"):
+    """The lower G of the two phases at one corner and level, from the table of the gain run's gain.md."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise runs.DesignError(f"{path} not found; run make -C design gain")
+    text = path.read_text()
+    match = re.search(r"fingerprint \(design/runs\.py\) is ([0-9a-f]{12})", text)
+    if not match:
+        raise runs.DesignError(f"{path} has no blocks fingerprint")
+    if match.group(1) != netlist:
+        raise runs.DesignError(f"{path} is for blocks {match.group(1)}, not the present {netlist}; run make -C design gain")
+
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+            for line in text.splitlines() if line.startswith("|")]
+    header = next((row for row in rows if "Corner" in row and "Level" in row and "Lower" in row), None)
+    if header is None:
+        raise runs.DesignError(f"{path} has no table with Corner, Level and Lower columns")
+    found = [row for row in rows if len(row) == len(header)
+             and row[header.index("Corner")] == corner and row[header.index("Level")] == level]
+    if len(found) != 1:
+        raise runs.DesignError(f"{path}: {len(found)} rows for {corner} at {level}, expected exactly one")
+    cell = found[0][header.index("Lower")]
+    try:
+        gain = float(cell.split()[0])
+    except (ValueError, IndexError):
+        raise runs.DesignError(f"{path}: G {cell!r} of {corner} at {level} is not a number") from None
+    if not (np.isfinite(gain) and gain > 0):
+        raise runs.DesignError(f"{path}: G of {corner} at {level} is {gain:g} /V, not positive")
+    return gain
+
+
+def weaker_at_mid(result):
+    """(device, I_ON) of the weaker output device with OUT at mid-supply."""
+    return min(((DEVICES[kind], result[f"ion_{kind}_50"]) for kind in DEVICES), key=lambda pair: pair[1])
+
+
+def drive_floors(result, gain):
+    """Rows of quantity, value, floor and met for the drive floors at one corner.
+
+    gain is G in /V, or the reason it could not be read, in which case I_ON x G is not judged.
+    """
+    rows = [
+        ["I_ON MPO, OUT at 90%", runs.engineering(result["ion_p_90"], "A"), runs.engineering(FLOOR_ION, "A"),
+         "met" if result["ion_p_90"] >= FLOOR_ION else "missed"],
+        ["I_ON MNO, OUT at 10%", runs.engineering(result["ion_n_10"], "A"), runs.engineering(FLOOR_ION, "A"),
+         "met" if result["ion_n_10"] >= FLOOR_ION else "missed"],
+    ]
+    device, current = weaker_at_mid(result)
+    label = f"I_ON x G at mid-supply ({device})"
+    if isinstance(gain, float):
+        product = current * gain
+        rows.append([label, f"{runs.engineering(current, 'A')} x {gain:.3g} /V = {runs.engineering(product, 'A/V')}",
+                     runs.engineering(FLOOR_ION_G, "A/V"), "met" if product >= FLOOR_ION_G else "missed"])
+    else:
+        rows.append([label, f"not judged ({gain})", runs.engineering(FLOOR_ION_G, "A/V"), "not judged"])
+    return rows
 
 
 def body(library, run_dir, blocks):
     loads = runs.rotor_wire_loads(blocks, ["mulbp", "pd", "eq"])
+    try:
+        gain = read_gain(runs.fingerprint(blocks))
+    except runs.DesignError as error:
+        gain = str(error)
     found = {}
     pending = {corner: FIRST_HALF[corner.run_lengths] for corner in runs.CORNERS}
     for attempt in range(ATTEMPTS):
@@ -103,7 +198,7 @@ def body(library, run_dir, blocks):
 
     rows = csv_rows(found, runs.fingerprint(blocks))
     return runs.write_result(
-        "tdelay", report(found, blocks), {CSV_NAME: runs.csv_text("tdelay", rows)}, summary(found)
+        "tdelay", report(found, blocks, gain), {CSV_NAME: runs.csv_text("tdelay", rows)}, summary(found)
     )
 
 
@@ -121,22 +216,18 @@ def summary(found):
 
 
 def csv_rows(found, netlist):
+    levels = [f"ion_{kind}_{level}" for kind in DEVICES for level in LEVELS]
     header = ["blocks", "corner", "td_pd_rise_s", "td_pd_fall_s", "eq_width_pd_rise_s", "eq_width_pd_fall_s",
-              "ion_p_a", "ion_n_a"]
+              "ion_p_a", "ion_n_a"] + [f"{key}_a" for key in levels]
+    keys = ["td_pd_rise", "td_pd_fall", "eq_after_rise", "eq_after_fall", "ion_p", "ion_n"] + levels
     rows = [header]
     for corner in runs.CORNERS:
         result = found[corner.name]
-        rows.append(
-            [netlist, corner.name]
-            + [
-                f"{result[key]:.6g}"
-                for key in ("td_pd_rise", "td_pd_fall", "eq_after_rise", "eq_after_fall", "ion_p", "ion_n")
-            ]
-        )
+        rows.append([netlist, corner.name] + [f"{result[key]:.6g}" for key in keys])
     return rows
 
 
-def report(found, blocks):
+def report(found, blocks, gain):
     rows = []
     for corner in runs.CORNERS:
         result = found[corner.name]
@@ -168,6 +259,39 @@ def report(found, blocks):
         runs.markdown_table(header, rows),
         "",
     ]
+
+    level_rows = [
+        [f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"]
+        + [runs.engineering(found[corner.name][f"ion_{kind}_{level}"], "A") for kind in DEVICES for level in LEVELS]
+        for corner in runs.CORNERS
+    ]
+    level_header = ["Corner"] + [f"{DEVICES[kind]}, OUT {level}%" for kind in DEVICES for level in LEVELS]
+    text += [
+        "The same full drive with OUT held at 10, 50 and 90% of the supply, each level on its own output_stage. "
+        "MPO weakens as OUT nears VDD and MNO as OUT nears VSS, so the weak ends are MPO at 90% and MNO at 10%.",
+        "",
+        runs.markdown_table(level_header, level_rows),
+        "",
+    ]
+
+    if FLOOR_CORNER in found:
+        floors = drive_floors(found[FLOOR_CORNER], gain)
+        judged = [row[3] for row in floors]
+        if "missed" in judged:
+            verdict = f"The output stage misses {judged.count('missed')} of the {len(floors)} floors at ss."
+        elif "not judged" in judged:
+            verdict = "I_ON x G could not be judged, so the floors at ss are not all met."
+        else:
+            verdict = "The output stage meets every floor at ss."
+        text += [
+            f"At ss each device must give at least {runs.engineering(FLOOR_ION, 'A')} at its weak end, and the "
+            "weaker device at mid-supply times the input-stage gain G must reach "
+            f"{runs.engineering(FLOOR_ION_G, 'A/V')}. G is the lower of the two phases at ss and 50% in gain.md, "
+            f"which must be for the same blocks. {verdict}",
+            "",
+            runs.markdown_table(["Floor at ss", "Value", "Floor", "Judged"], floors),
+            "",
+        ]
 
     # the spread needs both extremes, which a crossing set leaves out
     if "ss" in found and "ff" in found:

@@ -11,6 +11,22 @@ I_ON is the full drive of the output_stage devices, with UPB at VSS, DN at VDD a
 | ss (0.45 V, 0 C) | 1.25 us | 3.78 us | 1.14 us | 3.28 us | 27.2 nA | 73 nA |
 | ff (0.55 V, 70 C) | 28.9 ns | 31.1 ns | 28.5 ns | 18.4 ns | 6.73 uA | 5.68 uA |
 
+The same full drive with OUT held at 10, 50 and 90% of the supply, each level on its own output_stage. MPO weakens as OUT nears VDD and MNO as OUT nears VSS, so the weak ends are MPO at 90% and MNO at 10%.
+
+| Corner | MPO, OUT 10% | MPO, OUT 50% | MPO, OUT 90% | MNO, OUT 10% | MNO, OUT 50% | MNO, OUT 90% |
+|---|---|---|---|---|---|---|
+| tt (0.5 V, 27 C) | 971 nA | 898 nA | 478 nA | 646 nA | 844 nA | 907 nA |
+| ss (0.45 V, 0 C) | 30.8 nA | 27.2 nA | 16.6 nA | 57.7 nA | 73 nA | 79.4 nA |
+| ff (0.55 V, 70 C) | 7.44 uA | 6.73 uA | 2.39 uA | 3.51 uA | 5.68 uA | 6 uA |
+
+At ss each device must give at least 230 nA at its weak end, and the weaker device at mid-supply times the input-stage gain G must reach 5.7 uA/V. G is the lower of the two phases at ss and 50% in gain.md, which must be for the same blocks. The output stage misses 3 of the 3 floors at ss.
+
+| Floor at ss | Value | Floor | Judged |
+|---|---|---|---|
+| I_ON MPO, OUT at 90% | 16.6 nA | 230 nA | missed |
+| I_ON MNO, OUT at 10% | 57.7 nA | 230 nA | missed |
+| I_ON x G at mid-supply (MPO) | 27.2 nA x 20.8 /V = 566 nA/V | 5.7 uA/V | missed |
+
 t_D is meant to track I_ON over corners, so the ss to ff spread of t_D should match that of 1 / I_ON.
 
 | Quantity | ss / ff |
