@@ -2,6 +2,7 @@
 """Charge the decoder and output stage deliver for a MULB pulse of width dt, the pulse-loss width and its dead zone."""
 
 import csv
+import pathlib
 
 import numpy as np
 
@@ -21,6 +22,12 @@ HALF = 0.5
 TAIL = 0.01  # of I_ON, largest current left at the end of a window
 N_UT = 40e-3
 DEAD_ZONE_BUDGET = 0.5e-3
+
+# charge packet I_max x w, with I_max the strongest output device over the tdelay run's OUT levels
+CHARGE_BUDGET = 6e-15
+CHARGE_LIMIT = 12e-15
+DRIVE_DEVICES = {"p": "MPO", "n": "MNO"}
+DRIVE_LEVELS = (10, 50, 90)
 
 TDELAY_CSV = runs.RESULTS / "tdelay.csv"
 
@@ -83,13 +90,15 @@ def dead_zone(width, ramp):
     return N_UT * width / ramp
 
 
-def read_ramps(netlist, path=TDELAY_CSV):
-    """t_ramp by corner, the shorter t_D of the tdelay run's CSV, which must be for the same blocks."""
+def tdelay_figures(netlist, path, columns):
+    """{corner: {column: value}} from the tdelay run's CSV, which must be for the same blocks and hold
+    a positive number in every named column for every corner of the run."""
+    path = pathlib.Path(path)
     if not path.is_file():
         raise runs.DesignError(f"{path} not found; run make -C design tdelay first")
     lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    needed = ("blocks", "corner", "td_pd_rise_s", "td_pd_fall_s")
-    ramps = {}
+    needed = ("blocks", "corner") + tuple(columns)
+    figures = {}
     for row in csv.DictReader(lines):
         if any(row.get(key) in (None, "") for key in needed):
             raise runs.DesignError(f"{path}: row {row} lacks one of {', '.join(needed)}")
@@ -98,16 +107,59 @@ def read_ramps(netlist, path=TDELAY_CSV):
                 f"{path} is for blocks {row['blocks']}, not the present {netlist}; run make -C design tdelay"
             )
         try:
-            delays = [float(row["td_pd_rise_s"]), float(row["td_pd_fall_s"])]
+            values = {column: float(row[column]) for column in columns}
         except ValueError:
             raise runs.DesignError(f"{path}: row for {row['corner']} holds a non-number") from None
-        if not all(np.isfinite(delay) and delay > 0 for delay in delays):
-            raise runs.DesignError(f"{path}: t_D of {row['corner']} is not positive")
-        ramps[row["corner"]] = min(delays)
-    missing = [corner.name for corner in runs.CORNERS if corner.name not in ramps]
+        bad = [column for column, value in values.items() if not (np.isfinite(value) and value > 0)]
+        if bad:
+            raise runs.DesignError(f"{path}: {', '.join(bad)} of {row['corner']} is not positive")
+        figures[row["corner"]] = values
+    missing = [corner.name for corner in runs.CORNERS if corner.name not in figures]
     if missing:
-        raise runs.DesignError(f"{path}: no t_D for {', '.join(missing)}")
-    return ramps
+        raise runs.DesignError(f"{path}: no row for {', '.join(missing)}")
+    return figures
+
+
+def read_ramps(netlist, path=TDELAY_CSV):
+    """t_ramp by corner, the shorter t_D of the tdelay run's CSV, which must be for the same blocks."""
+    figures = tdelay_figures(netlist, path, ("td_pd_rise_s", "td_pd_fall_s"))
+    return {corner: min(values.values()) for corner, values in figures.items()}
+
+
+def drive_column(kind, level):
+    return f"ion_{kind}_{level}_a"
+
+
+def read_drives(netlist, path=TDELAY_CSV):
+    """Full-drive currents by corner as {corner: {(device, level): A}} from the tdelay run's CSV."""
+    keys = [(kind, level) for kind in DRIVE_DEVICES for level in DRIVE_LEVELS]
+    figures = tdelay_figures(netlist, path, [drive_column(*key) for key in keys])
+    return {
+        corner: {(DRIVE_DEVICES[kind], level): values[drive_column(kind, level)] for kind, level in keys}
+        for corner, values in figures.items()
+    }
+
+
+def strongest(drives):
+    """(device, level, I_max) of the largest full-drive current in {(device, level): A}."""
+    if not drives:
+        raise runs.DesignError("no full-drive currents to choose from")
+    (device, level), current = max(drives.items(), key=lambda item: item[1])
+    return device, level, current
+
+
+def charge_packet(current, width):
+    if not (np.isfinite(current) and current > 0 and np.isfinite(width) and width > 0):
+        raise runs.DesignError(f"a charge packet needs a positive current and width, got {current!r} and {width!r}")
+    return current * width
+
+
+def charge_verdict(charge):
+    if charge <= CHARGE_BUDGET:
+        return "met"
+    if charge <= CHARGE_LIMIT:
+        return f"missed, within {CHARGE_LIMIT * 1e15:g} fC"
+    return "missed"
 
 
 # one run
@@ -202,6 +254,7 @@ def widths(result):
 
 def body(library, run_dir, blocks):
     ramps = read_ramps(runs.fingerprint(blocks))
+    drives = read_drives(runs.fingerprint(blocks))
     loads = runs.rotor_wire_loads(blocks, ["mulbp", "pd", "eq", "upb", "dn"])
 
     # coarse sweep over a fifth of the slot
@@ -225,7 +278,7 @@ def body(library, run_dir, blocks):
     for (corner, _), folder in zip(batch, folders):
         fine = measure(folder, corner)
         results[corner].update({"fine": fine, "widths": widths(fine)})
-    return runs.write_result("pulse_loss", report(results, ramps, blocks), summary=summary(results, ramps))
+    return runs.write_result("pulse_loss", report(results, ramps, drives, blocks), summary=summary(results, ramps))
 
 
 def summary(results, ramps):
@@ -251,19 +304,34 @@ def summary(results, ramps):
     return rows
 
 
+def packet_verdict(packets):
+    total = sum(packets.values())
+    if packets["met"] == total:
+        return "Q_max meets its budget on both paths at every corner."
+    parts = []
+    if packets["missed"]:
+        parts.append(f"misses its budget in {packets['missed']}")
+    if packets["not found"]:
+        parts.append(f"was not found in {packets['not found']}")
+    return f"Q_max {' and '.join(parts)} of {total} cases."
+
+
 def curve_point(dt, charge, current):
     if dt <= 0:
         return f"{runs.engineering(dt, 's')}: -"
     return f"{runs.engineering(dt, 's')}: {round(charge / (current * dt), 2) + 0.0:.2f}"
 
 
-def report(results, ramps, blocks):
+def report(results, ramps, drives, blocks):
     rows = []
     curve_rows = []
+    packet_rows = []
     missed = unknown = 0
+    packets = {"met": 0, "missed": 0, "not found": 0}
     for corner, result in results.items():
         label = f"{corner.name} ({corner.vdd:g} V, {corner.temp:g} C)"
         ramp = ramps[corner.name]
+        device, level, strongest_current = strongest(drives[corner.name])
         for path in PATHS:
             if "widths" in result:
                 width = result["widths"][path]
@@ -271,6 +339,16 @@ def report(results, ramps, blocks):
             else:
                 width = result["coarse"][path]
                 current = None
+            drive_cell = f"{runs.engineering(strongest_current, 'A')} ({device}, OUT {level}%)"
+            if isinstance(width, float):
+                charge = charge_packet(strongest_current, width)
+                verdict = charge_verdict(charge)
+                packets["met" if verdict == "met" else "missed"] += 1
+                packet_rows.append([label, path, drive_cell, runs.engineering(width, "s"),
+                                    runs.engineering(charge, "C"), verdict])
+            else:
+                packets["not found"] += 1
+                packet_rows.append([label, path, drive_cell, "not found", "not found", "not found"])
             cells = [label, path, runs.engineering(current, "A") if current else "not found"]
             if isinstance(width, float):
                 zone = dead_zone(width, ramp)
@@ -319,6 +397,15 @@ def report(results, ramps, blocks):
         f"larger end of the dead zone. The budget is {DEAD_ZONE_BUDGET * 1e3:g} mV. {verdict}",
         "",
         runs.markdown_table(header, rows),
+        "",
+        "The loop moves OUT by one charge packet for each pulse, and the largest packet comes from the strongest "
+        "device. I_max is the largest full drive of MPO and MNO over OUT at 10, 50 and 90% of the supply at that "
+        "corner (tdelay.csv), and Q_max = I_max x w with w the pulse-loss width of the path. Q_max must stay "
+        f"within {CHARGE_BUDGET * 1e15:g} fC, and {CHARGE_LIMIT * 1e15:g} fC is the most that can be accepted. "
+        f"{packet_verdict(packets)}",
+        "",
+        runs.markdown_table(["Corner", "Path", "I_max", "Pulse-loss width", "Q_max",
+                             f"Q_max <= {CHARGE_BUDGET * 1e15:g} fC"], packet_rows),
         "",
         "The fine sweep, every third point, as dt and the charge over I_ON x dt:",
         "",

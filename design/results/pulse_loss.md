@@ -14,6 +14,17 @@ The pulse-loss width is the dt above which the charge stays at or above half of 
 | ff (0.55 V, 70 C) | raise | 6.73 uA | 8.55 ns | 28.9 ns | 11.9 mV | missed |
 | ff (0.55 V, 70 C) | lower | 5.68 uA | 19.3 ns | 28.9 ns | 26.7 mV | missed |
 
+The loop moves OUT by one charge packet for each pulse, and the largest packet comes from the strongest device. I_max is the largest full drive of MPO and MNO over OUT at 10, 50 and 90% of the supply at that corner (tdelay.csv), and Q_max = I_max x w with w the pulse-loss width of the path. Q_max must stay within 6 fC, and 12 fC is the most that can be accepted. Q_max misses its budget in 6 of 6 cases.
+
+| Corner | Path | I_max | Pulse-loss width | Q_max | Q_max <= 6 fC |
+|---|---|---|---|---|---|
+| tt (0.5 V, 27 C) | raise | 971 nA (MPO, OUT 10%) | 32.8 ns | 31.9 fC | missed |
+| tt (0.5 V, 27 C) | lower | 971 nA (MPO, OUT 10%) | 66.5 ns | 64.5 fC | missed |
+| ss (0.45 V, 0 C) | raise | 79.4 nA (MNO, OUT 90%) | 384 ns | 30.5 fC | missed |
+| ss (0.45 V, 0 C) | lower | 79.4 nA (MNO, OUT 90%) | 1.04 us | 82.5 fC | missed |
+| ff (0.55 V, 70 C) | raise | 7.44 uA (MPO, OUT 10%) | 8.55 ns | 63.7 fC | missed |
+| ff (0.55 V, 70 C) | lower | 7.44 uA (MPO, OUT 10%) | 19.3 ns | 143 fC | missed |
+
 The fine sweep, every third point, as dt and the charge over I_ON x dt:
 
 | Corner | Path | Point 1 | Point 4 | Point 7 | Point 10 | Point 13 | Point 16 |
