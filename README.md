@@ -51,7 +51,7 @@ Figures from `signoff run signoff/rotor_follower.toml` on a clone of commit 8cf2
 
 The 15 pF step figures at tt move by a charge packet with small changes outside the core. Before the kit cells of the benches were extracted (same core, EN driver from the kit's SPICE netlist), the same run gave 2.23% overshoot at 15 pF, stability 32.5% at 90% of supply and a static error of 0.786 mV. One packet of the output nfet moves a 15 pF node by several millivolts at 90% of supply, so where the first packet lands decides these figures (doc/notes/08-stability-on-the-drawn-core.rst).
 
-At ff the power is 757 to 838 nW (the power row is judged at tt only). With EN low the hold node drifts by 0.1 mV per ms at tt and by up to 16 mV per ms at ff on 150 pF (design/results/droop.md). The design runs (design/results/, `make design`, the blocks with the layout's wiring lumped on the loop nets) give at tt a t_D of 111 ns (PD rising) and 158 ns (PD falling), an open-loop period of 3.58 us (about 280 kHz), a C-element slope ratio of 2.8, 1.6 and 27 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.03 with the equaliser (0.9 without). The trip chain takes 0.3 to 1.3 us from MUL at the trip point to the MULB edge at tt (design/results/chain.md), far above its budget of t_D/3, and the input stage's gain G is 2.3 to 16.6 /V at tt and 1 to 6.3 /V at ff against 15 /V (design/results/gain.md, doc/notes/09-chain-delay-and-gain.rst). The decoder loses pulses shorter than 33 ns (raise) and 67 ns (lower) at tt. The kickback through a 100 kohm source shifts the output by at most 0.0001 mV at tt and ss and by 1.22 mV at ff (design/results/kickback.md).
+At ff the power is 757 to 838 nW (the power row is judged at tt only). With EN low the hold node drifts by 0.1 mV per ms at tt and by up to 16 mV per ms at ff on 150 pF (design/results/droop.md). The design runs (design/results/, `make design`, the blocks with the layout's wiring lumped on the loop nets) give at tt a t_D of 111 ns (PD rising) and 158 ns (PD falling), an open-loop period of 3.58 us (about 280 kHz), a C-element slope ratio of 2.8, 1.6 and 27 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.03 with the equaliser (0.9 without). The trip chain takes 0.3 to 1.3 us from MUL at the trip point to the MULB edge at tt (design/results/chain.md), far above its budget of t_D/3, and the input stage's gain G is 2.3 to 16.6 /V at tt and 1 to 6.3 /V at ff against 15 /V (design/results/gain.md, doc/notes/09-chain-delay-and-gain.rst). The decoder loses pulses shorter than 33 ns (raise) and 67 ns (lower) at tt, so the largest charge packet Q_max = I_max x w is 32 to 65 fC at tt and up to 143 fC at ff against a budget of 6 fC (design/results/pulse_loss.md). At ss the output devices give 16.6 nA (MPO at OUT = 90%) and 57.7 nA (MNO at OUT = 10%) against the 0.23 uA that 2 kHz needs there (design/results/tdelay.md, doc/notes/10-output-drive-and-charge-packet.rst). The kickback through a 100 kohm source shifts the output by at most 0.0001 mV at tt and ss and by 1.22 mV at ff (design/results/kickback.md).
 
 Over 200 mismatch samples at tt on the drawn core (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 2.01 mV and a sigma of 11.9 mV over the 134 samples that give a figure, so mean plus and minus three sigma spans -33.7 to 37.7 mV. The other 66 samples give no figure, because their loops run only 6 to 9 whole periods in the 70 us window; they are the slower samples, so the statistics leave out part of the spread. On the schematic with estimated wire loads the same run gave a sigma of 13.9 mV over 197 samples. The 20-sample offset row gives a sigma of 8.79 mV over 16 samples.
 
