@@ -180,3 +180,28 @@ On the drawn core the figure is 0.7857 mV, with 0.6965, -0.0892 and -0.1553 mV a
      - 4.591 mV, with 4.5054, -0.0852 and -1.7658 mV. Not kept.
 
 Attempts 2 to 4 are judged on the drawn core with the commands given under "Stability at 90% of supply on the drawn core".
+
+Trip chain delay on the drawn core
+----------------------------------
+
+The first trip stage sets most of the chain delay. At the trip point its nfet and its L 1 pfet carry the same few nA, so n1 moves only as fast as MUL runs past the trip point, and n1 also carries the gate of the second stage's L 1 pfet (about 3.5 fF). We tried to lighten n1 and n2 and speed up the later stages without moving the trip point, because a higher trip point starved the pull-up at 90% of supply in earlier attempts.
+
+Each attempt was applied in blocks/trip_inverter.spice and in the layout script's size table, then checked with ``make layout`` and ``signoff run signoff/rotor_ota.toml``, and after ``make extracted`` judged with ``make -C design chain``. The drawn core gives 379 ns to 1.32 us at tt, 5.47 to 128 us at ss and 28.6 to 45.9 ns at ff (pull-up and pull-down means, design/results/chain.md).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Second stage pfet L 0.35 and nfet L 0.15, third stage pfet L 0.35 and nfet W 1 L 0.25
+     - On a lone trip_inverter driven by a 0.1 V/us ramp at tt the delay fell from 661 to 363 ns (MUL rising) and from 749 to 629 ns (MUL falling), and at ss on 2 mV/us from 31.7 to 17.9 us rising. The layout script refuses it, because the shorter slots move the risers below (PD and cep.up 0.08 um apart). Every size that shortens the second stage's slot, or the third stage's below L 0.5, fails the same way. Not kept.
+   * - 2
+     - Second stage nfet L 0.15, third stage nfet W 1 L 0.25 (slot lengths unchanged)
+     - The chain got 3 to 8% faster on the pull-up and 1 to 16% slower on the pull-down (ss 10% pull-down 128 to 149 us), because the shorter nfet lowers the second stage's trip point. ``signoff run signoff/rotor_ota.toml`` fails DRC (nsdm.1 beside the third stage's nfet, met3.2 at the axis). Not kept.
+   * - 3
+     - Third stage nfet W 1 L 0.25 only
+     - tt 385 ns to 1.22 us, ss 5.24 to 117 us, ff 27.2 to 41.2 ns (means). That is 4 to 9% faster on most rows and 2% slower on the pull-up at 10%. ``signoff run signoff/rotor_ota.toml`` fails DRC (nsdm.1, 0.38 um nsdm spacing, beside the narrower nfet). Not kept.
+
+The level, step and offset benches were not run for these attempts, since none of them gives a core that passes DRC. The change that helped most (attempt 1) needs the second stage's pfet shorter than L 1, which the layout script cannot place with its present slot positions. Adding slack to the core row where the slot shrinks would be the next step, followed by the same checks.
