@@ -199,7 +199,7 @@ Each attempt was applied in blocks/trip_inverter.spice and in the layout script'
      - On a lone trip_inverter driven by a 0.1 V/us ramp at tt the delay fell from 661 to 363 ns (MUL rising) and from 749 to 629 ns (MUL falling), and at ss on 2 mV/us from 31.7 to 17.9 us rising. The layout script refuses it, because the shorter slots move the risers below (PD and cep.up 0.08 um apart). Every size that shortens the second stage's slot, or the third stage's below L 0.5, fails the same way. Not kept.
    * - 2
      - Second stage nfet L 0.15, third stage nfet W 1 L 0.25 (slot lengths unchanged)
-     - The chain got 3 to 8% faster on the pull-up and 1 to 16% slower on the pull-down (ss 10% pull-down 128 to 149 us), because the shorter nfet lowers the second stage's trip point. ``signoff run signoff/rotor_ota.toml`` fails DRC (nsdm.1 beside the third stage's nfet, met3.2 at the axis). Not kept.
+     - The chain got 3 to 8% faster on the pull-up and 1 to 16% slower on the pull-down (ss 10% pull-down 128 to 149 us), because the shorter nfet lowers the second stage's trip point. ``signoff run signoff/rotor_ota.toml`` fails DRC (nsdm.1 beside the third stage's nfet, and met3.2 spacing 3 um either side of the axis). Not kept.
    * - 3
      - Third stage nfet W 1 L 0.25 only
      - tt 385 ns to 1.22 us, ss 5.24 to 117 us, ff 27.2 to 41.2 ns (means). That is 4 to 9% faster on most rows and 2% slower on the pull-up at 10%. ``signoff run signoff/rotor_ota.toml`` fails DRC (nsdm.1, 0.38 um nsdm spacing, beside the narrower nfet). Not kept.
