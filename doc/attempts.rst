@@ -203,5 +203,8 @@ Each attempt was applied in blocks/trip_inverter.spice and in the layout script'
    * - 3
      - Third stage nfet W 1 L 0.25 only
      - tt 385 ns to 1.22 us, ss 5.24 to 117 us, ff 27.2 to 41.2 ns (means). That is 4 to 9% faster on most rows and 2% slower on the pull-up at 10%. ``signoff run signoff/rotor_ota.toml`` fails DRC (nsdm.1, 0.38 um nsdm spacing, beside the narrower nfet). Not kept.
+   * - 4
+     - Attempt 1's second stage (pfet L 0.35, nfet L 0.15) and third-stage pfet L 0.35, third-stage nfet kept at W 2 L 0.5, with gaps of 0.325 um either side of the second stage's slot in the core row so that the other slots keep their places
+     - ``signoff run signoff/rotor_ota.toml`` ends SIGNOFF PASS (with the third-stage nfet at L 0.25 it failed nsdm.1 beside the axis). At tt: level 5.957, 0.0179 and 4.631 mV, 44.4 nW; 11.24 kHz, 6.01% at 15 pF and 0.174% at 150 pF; stability 1.59% at 90%, and no figure at 10%, where the falling 15 pF step moves the output by only 4.74 mV for 10 mV (``signoff sim signoff/rotor_follower.toml level`` and ``step --corner tt --samples 0``, on a copy of the project). The chain run, offset and ff were not run. Not kept, because the stability row loses its tt figure.
 
-The level, step and offset benches were not run for these attempts, since none of them gives a core that passes DRC. The change that helped most (attempt 1) needs the second stage's pfet shorter than L 1, which the layout script cannot place with its present slot positions. Adding slack to the core row where the slot shrinks would be the next step, followed by the same checks.
+The level, step and offset benches were not run for attempts 1 to 3, since none of them gives a core that passes DRC. Attempt 4 places the faster second stage, but the lower dead zone at 10% of supply grows with it.
