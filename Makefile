@@ -35,7 +35,7 @@ build/layout/rotor_ota.gds: layout/rotor_ota.tcl
 # the flat netlist with wiring capacitance, for the design runs
 extracted: build/extracted/rotor_ota.spice
 
-build/extracted/rotor_ota.spice: build/layout/rotor_ota.gds blocks/rotor_ota.spice
+build/extracted/rotor_ota.spice: build/layout/rotor_ota.gds $(wildcard blocks/*.spice)
 	signoff extract signoff/rotor_ota.toml rotor_ota
 
 layout_png: build/layout/rotor_ota.gds

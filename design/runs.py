@@ -220,6 +220,7 @@ def wire_loads(text):
 EXTRACTED = ROOT / "build" / "extracted" / "rotor_ota.spice"
 EXTRACT_COMMAND = "make layout && signoff extract signoff/rotor_ota.toml rotor_ota"
 LOOP_NETS = ("mulp", "muln", "mulbp", "mulbn", "pd", "eq", "upb", "dn", "out")
+WIRING_MARKER = "* wiring from the extracted layout"
 
 
 def net_wiring(text):
@@ -246,7 +247,7 @@ def with_wire_loads(ota_text, wiring, nets=LOOP_NETS):
         raise DesignError(f"the extracted rotor_ota has no wiring on {', '.join(missing)}")
     lines = [f"Cw{net} {net.upper()} VSS {wiring[net]:.4g}" for net in nets]
     pattern = re.compile(r"^\.ends rotor_ota[ \t]*$", re.IGNORECASE | re.MULTILINE)
-    text, count = pattern.subn(lambda match: "* wiring from the extracted layout\n" + "\n".join(lines) + "\n" + match.group(0), ota_text)
+    text, count = pattern.subn(lambda match: WIRING_MARKER + "\n" + "\n".join(lines) + "\n" + match.group(0), ota_text)
     if count != 1:
         raise DesignError(f"expected one .ends rotor_ota, found {count}")
     return text
@@ -460,7 +461,7 @@ def fingerprint(blocks):
 
 
 def netlist_note(blocks):
-    wired = "* wiring from the extracted layout" in (pathlib.Path(blocks) / "rotor_ota.spice").read_text()
+    wired = WIRING_MARKER in (pathlib.Path(blocks) / "rotor_ota.spice").read_text()
     netlists = "blocks/ netlists with the layout's wiring on the loop nets" if wired else "blocks/ netlists"
     return f"The figures are for the {netlists}, whose fingerprint (design/runs.py) is {fingerprint(blocks)}."
 
