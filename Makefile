@@ -8,6 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: test pytest signoff layout extracted layout_png typical tables design mismatch_200 crossings budget plots clean
+.PHONY: model model_parameters linearity
 
 test: pytest signoff
 
@@ -62,6 +63,22 @@ typical: layout
 	echo "missed rows in:$${missed:- none}"; \
 	echo "could not run:$${broken:- none}"; \
 	test -z "$$broken"
+
+# the averaged model, compiled for hand runs (the model and thd benches compile their own copy)
+model: build/model/rotor_ota_avg.osdi
+
+build/model/rotor_ota_avg.osdi: model/rotor_ota_avg.va
+	@mkdir -p build/model
+	openvaf model/rotor_ota_avg.va -o $@
+
+# model/parameters.csv from the model bench of the last signoff run (make test or signoff run)
+MODEL_RUNS ?= build/signoff/rotor_follower/spec
+model_parameters:
+	python3 model/collect.py $(MODEL_RUNS)
+
+# follower error on the model from 5% to 95% of supply, from model/parameters.csv
+linearity:
+	python3 model/linearity.py
 
 tables: extracted
 	$(MAKE) -C sizing tables

@@ -61,8 +61,8 @@ def check_settled(t_mid, mean, y_final, band, t_begin, t_window, what):
         )
 
 
-def one_step(data, direction):
-    t, out, clock, source = data["time"], data["v(out)"], data["v(xdut.xota.pd)"], data["v(src)"]
+def one_step(data, direction, clock_name="v(xdut.xota.pd)"):
+    t, out, clock, source = data["time"], data["v(out)"], data[clock_name], data["v(src)"]
     level = 0.5 * common.supply_level(data)
     t_edge = input_edge(t, source, direction)
     what = {"rise": "rising step", "fall": "falling step"}[direction]

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Command benches model and thd: characterise rotor_ota at the corner, then run the averaged model."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import measure  # noqa: E402
+from model import characterise, follower  # noqa: E402
+
+
+def characterised(bench):
+    """Parameters of the corner, written beside the runs, and the compiled model."""
+    parameters, notes = characterise.characterise(bench)
+    folder = bench.folder
+    bench.write_points(folder / "points.csv")
+    characterise.write_parameters(parameters, folder / "parameters.csv", os.environ.get("SIGNOFF_CORNER", ""))
+    card = characterise.model_card(parameters)
+    (folder / "parameters.spice").write_text(card)
+    for note in notes:
+        print(f"note: {note}", file=sys.stderr)
+    return parameters, card, follower.compile_model(folder)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(measure.figure_line(name, value))
+    sys.stdout.flush()
+
+
+def model_bench(bench):
+    parameters, card, osdi = characterised(bench)
+    print_figures(characterise.parameter_figures(parameters))
+
+    # both steps run even when one of them gives no figure, so the log holds both
+    failures = []
+    try:
+        model_hz = follower.model_step(bench.folder / "step_model", card, osdi, parameters, bench.vdd)
+        print_figures({"model_gbw_khz": model_hz / 1e3})
+    except ValueError as error:
+        failures.append(f"model step: {error}")
+    try:
+        transistor_hz = follower.transistor_step(bench.folder / "step_transistors", bench.header, bench.netlist, osdi)
+        print_figures({"transistor_gbw_khz": transistor_hz / 1e3})
+    except ValueError as error:
+        failures.append(f"transistor step: {error}")
+    if failures:
+        raise ValueError("; ".join(failures))
+    print_figures({"gbw_error_pct": follower.gbw_error_pct(model_hz, transistor_hz)})
+
+
+def thd_bench(bench):
+    parameters, card, osdi = characterised(bench)
+    thd, _ = follower.thd(bench.folder / "thd", card, osdi, bench.vdd)
+    print_figures({"thd_pct": thd})
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("model", "thd"))
+    arguments = parser.parse_args()
+    try:
+        bench = characterise.Bench.from_environment()
+        {"model": model_bench, "thd": thd_bench}[arguments.bench](bench)
+    except (ValueError, OSError, RuntimeError) as error:
+        print(f"{arguments.bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
