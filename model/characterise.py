@@ -21,8 +21,12 @@ VERILOG_A = ROOT / "model" / "rotor_ota_avg.va"
 
 # input differences tried outwards from zero on each branch
 LADDER = (4e-3, 8e-3, 16e-3, 32e-3, 64e-3, 128e-3)
-# a branch has started once the averaged current passes this (leakage at ff is about 2.5 nA)
-THRESHOLD = 4e-9
+# A branch has started where the averaged current grows by more than G_FLOOR per volt of input
+# difference and has passed LOW, or at the first difference tried, passed HIGH. Leakage at ff
+# is about 2.5 nA but nearly flat (0.005 uS), and a branch at ss can be as weak as 0.1 uS.
+G_FLOOR = 0.03e-6
+LOW = 0.5e-9
+HIGH = 4e-9
 # INP stays this share of the supply inside the rails
 RANGE_MARGIN = 0.02
 # the far points that set the current limit
@@ -36,6 +40,11 @@ NEAR_PERIODS = 6
 FAR_PERIODS = 15
 RETRY_FACTOR = 2.5
 LEAST_PERIODS = 3
+
+# The time step is capped at a small share of the loop period, and at 10 ns at least: at ss
+# a 10 ns cap costs 20 times the CPU time and moves the averaged current by 0.2%.
+SHORTEST_STEP = 10e-9
+STEPS_PER_PERIOD = 450
 
 NGSPICE_TIMEOUT_S = 1800
 DONE_MARKER = "hold deck finished"
@@ -99,6 +108,11 @@ class Bench:
         return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                    float(os.environ["SIGNOFF_VDD"]), jobs)
 
+    def time_step(self, length):
+        if self.period is None:
+            return max(SHORTEST_STEP, length / 40000)
+        return max(SHORTEST_STEP, self.period / STEPS_PER_PERIOD)
+
     def run(self, point, length):
         folder = self.folder / "hold" / point.name
         folder.mkdir(parents=True, exist_ok=True)
@@ -107,6 +121,7 @@ class Bench:
             f".param level={float(point.level):.9g} difference={float(point.difference):.9g}"
             f" out_shift={float(point.out_shift):.9g} supply_shift={float(point.supply_shift):.9g}\n"
             f".csparam tstop={float(length):.9g}\n"
+            f".csparam tstep={float(self.time_step(length)):.9g}\n"
         )
         deck = folder / "hold.sp"
         deck.write_text((DECKS / "hold.sp").read_text())
@@ -126,20 +141,17 @@ class Bench:
         return measure.load_wrdata(folder / "hold.dat", ["v(xdut.pd)", "i(vout)"])
 
     def loop_period(self):
-        """The loop period at mid-supply with no input difference, from runs that grow until they hold enough periods."""
+        """The loop period at mid-supply with no input difference, from runs that grow until one holds two edges."""
         point = Point("period", 0.5, 0.0)
         for length in PERIOD_TRIES:
             data = self.run(point, length)
             try:
-                current, periods, period = averaged_current(data["time"], data["v(xdut.pd)"], data["i(vout)"], self.vdd)
+                edges = measure.whole_periods(data["time"], data["v(xdut.pd)"], 0.5 * self.vdd)
             except ValueError:
                 continue
-            self.results.append(Result(point, current, periods, period))
-            self.period = period
-            return period
-        raise CharacterisationError(
-            f"the loop gives fewer than {LEAST_PERIODS + 1} whole periods in {1e6 * PERIOD_TRIES[-1]:.4g} us"
-        )
+            self.period = float(edges[-1] - edges[0]) / (len(edges) - 1)
+            return self.period
+        raise CharacterisationError(f"the loop gives no whole period in {1e6 * PERIOD_TRIES[-1]:.4g} us")
 
     def current(self, point):
         """Averaged current of one point, run once more at a greater length if too few periods fit."""
@@ -201,24 +213,34 @@ class BranchSearch:
 
 
 def search_branch(current_at, level, sign, vdd):
-    """Walk out along the ladder until the current passes THRESHOLD on this branch, then take one step more.
+    """Walk out along the ladder until the current grows like a branch, and confirm it with the next step.
 
     current_at(level, difference) returns the averaged current. The search holds what was found: two
     points on the branch, one at the end of the range, or none.
     """
     search = BranchSearch(level, sign, [])
-    steps = ladder(level, sign, vdd)
-    for index, difference in enumerate(steps):
+    candidate = None
+    for difference in ladder(level, sign, vdd):
         current = current_at(level, difference)
+        previous = search.tried[-1] if search.tried else None
         search.tried.append((difference, current))
-        if sign * current > THRESHOLD:
-            search.first = (difference, current)
-            if index + 1 < len(steps):
-                following = steps[index + 1]
-                search.second = (following, current_at(level, following))
-                search.tried.append(search.second)
-            return search
+        if candidate is not None:
+            if growth(candidate, (difference, current), sign) > G_FLOOR:
+                search.first, search.second = candidate, (difference, current)
+                return search
+            candidate = None
+        if sign * current > LOW:
+            if previous is None and sign * current > HIGH:
+                candidate = (difference, current)
+            elif previous is not None and growth(previous, (difference, current), sign) > G_FLOOR:
+                candidate = (difference, current)
+    search.first = candidate
     return search
+
+
+def growth(inner, outer, sign):
+    """How fast the current grows outwards between two points of a branch search (S)."""
+    return sign * (outer[1] - inner[1]) / abs(outer[0] - inner[0])
 
 
 def branch_parameters(search, ion, borrowed_gm, vdd, notes):

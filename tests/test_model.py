@@ -23,10 +23,11 @@ KNOWN = {
 class KnownBench:
     """Stands in for the ngspice runs: every point's current comes from the model's own equations."""
 
-    def __init__(self, parameters, vdd=0.5, scale=1.0):
+    def __init__(self, parameters, vdd=0.5, scale=1.0, leakage=0.0):
         self.parameters = parameters
         self.vdd = vdd
         self.scale = scale
+        self.leakage = leakage
         self.jobs = 2
         self.points = []
 
@@ -39,7 +40,7 @@ class KnownBench:
         held = point.level * self.vdd
         value = equations.output_current(self.parameters, held + point.difference, held,
                                          held + point.out_shift, self.vdd + point.supply_shift)
-        return self.scale * value
+        return self.scale * value + self.leakage
 
     def all(self, points):
         return [self.current(point) for point in points]
@@ -89,6 +90,25 @@ def test_branch_out_of_range_is_noted():
     low, _ = characterise.difference_range(0.1, 0.5)
     assert found["vn_lo"] == pytest.approx(low)
     assert found["gmn_lo"] == pytest.approx(found["gmn_mid"])
+
+
+def test_flat_leakage_is_not_a_branch():
+    # the output pfet's leakage at ff: 2.5 nA whatever the input, and a lower branch far out at 10%
+    leaky = dict(KNOWN, vn_lo=-30e-3)
+    found, notes = characterise.characterise(KnownBench(leaky, leakage=2.5e-9))
+    assert notes == []
+    # the fitted edge is where the branch's current cancels the leakage
+    assert abs(found["vn_lo"] - (leaky["vn_lo"] - 2.5e-9 / leaky["gmn_lo"])) < 0.1e-3
+    assert relative(found["gmn_lo"], leaky["gmn_lo"]) < 0.05
+
+
+def test_weak_branch_is_found():
+    # a 0.1 uS pull-up at 90%, as at ss
+    weak = dict(KNOWN, gmp_hi=0.1e-6, vp_hi=3e-3)
+    found, notes = characterise.characterise(KnownBench(weak))
+    assert notes == []
+    assert relative(found["gmp_hi"], 0.1e-6) < 0.05
+    assert abs(found["vp_hi"] - 3e-3) < 0.5e-3
 
 
 def test_branch_line_both_sides():

@@ -1,6 +1,7 @@
 * rotor_ota with OUT and INN held by sources
 .param level=0.5 difference=0 out_shift=0 supply_shift=0
 .csparam tstop=60u
+.csparam tstep=10n
 * run.spice holds the corner's models, the netlist and this point's parameters
 .include run.spice
 
@@ -20,7 +21,7 @@ xdut vdd 0 en inp inn out rotor_ota
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n $&tstop 0 10n
+tran $&tstep $&tstop 0 $&tstep
 wrdata hold.dat v(xdut.pd) i(vout)
 echo hold deck finished
 quit
