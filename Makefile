@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff layout extracted layout_png typical tables design mismatch_200 crossings budget plots clean
+.PHONY: test pytest signoff layout extracted layout_png typical tables design noise mismatch_200 crossings budget plots clean
 
 test: pytest signoff
 
@@ -76,6 +76,9 @@ mismatch_200: layout
 
 crossings: extracted
 	$(MAKE) -C design crossings
+
+noise: extracted
+	$(MAKE) -C design noise
 
 budget:
 	python3 -m budget.budget

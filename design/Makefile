@@ -6,15 +6,15 @@ COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py $(EXTRACTED)
 
 SAMPLES ?= 200
 
-.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain mismatch_200 crossings
+.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain noise mismatch_200 crossings
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
 
-all: tdelay slopes carried kickback pulse_loss droop chain gain
+all: tdelay slopes carried kickback pulse_loss droop chain gain noise
 
 # Every run loads the loop nets with the layout's wiring, so the extraction comes first.
-tdelay slopes carried kickback pulse_loss droop chain gain crossings: $(EXTRACTED)
+tdelay slopes carried kickback pulse_loss droop chain gain noise crossings: $(EXTRACTED)
 
 $(EXTRACTED): ../layout/rotor_ota.tcl $(wildcard ../blocks/*.spice)
 	$(MAKE) -C .. extracted
@@ -48,6 +48,11 @@ chain: results/tdelay.csv
 
 gain:
 	$(PYTHON) gain.py
+
+# The input noise estimate takes the loop bandwidth from the tdelay CSV and the trip inverters' weight from
+# slopes.md and gain.md, which must be for the same blocks (make -C design slopes gain).
+noise: results/tdelay.csv
+	$(PYTHON) noise.py
 
 # Offset over SAMPLES fixed-seed mismatch samples at tt, through signoff sim on two cores. Only the full 200
 # samples write design/results/mismatch_200.md and .csv, and a check with fewer (SAMPLES=4) writes to
