@@ -76,6 +76,10 @@ MODEL_RUNS ?= build/signoff/rotor_follower/spec
 model_parameters:
 	python3 model/collect.py $(MODEL_RUNS)
 
+# THD of the model at 20 Hz, fitted at each corner as in CI; the stretch row is printed, not judged
+thd: layout
+	signoff sim signoff/rotor_follower.toml thd --corner tt,ss,ff --samples 0 --out build/thd $(SIMFLAGS)
+
 # follower error on the model from 5% to 95% of supply, from model/parameters.csv
 linearity:
 	python3 model/linearity.py

@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 import measure  # noqa: E402
-from model import characterise, follower  # noqa: E402
+from model import characterise, collect, follower  # noqa: E402
 
 
 def characterised(bench):
@@ -37,7 +37,16 @@ def model_bench(bench):
     parameters, card, osdi = characterised(bench)
     print_figures(characterise.parameter_figures(parameters))
 
-    # both steps run even when one of them gives no figure, so the log holds both
+    # the fitted parameters against the committed model of this corner
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    committed = collect.read_parameters()
+    if corner not in committed:
+        raise ValueError(f"model/parameters.csv holds no parameters for the corner {corner!r}")
+    print_figures({"parameter_change_pct": collect.change_pct(parameters, committed[corner])})
+
+    # Both steps run even when one of them gives no figure. A step that ran but could not be
+    # measured leaves gbw_error_pct unprinted, so its row is not measured at this corner, and the
+    # reason goes to the log; a simulation that failed stops the bench.
     failures = []
     try:
         model_hz = follower.model_step(bench.folder / "step_model", card, osdi, parameters, bench.vdd)
@@ -50,7 +59,8 @@ def model_bench(bench):
     except ValueError as error:
         failures.append(f"transistor step: {error}")
     if failures:
-        raise ValueError("; ".join(failures))
+        print(f"model: no gbw_error_pct: {'; '.join(failures)}", file=sys.stderr)
+        return
     print_figures({"gbw_error_pct": follower.gbw_error_pct(model_hz, transistor_hz)})
 
 

@@ -40,6 +40,7 @@ NEAR_PERIODS = 6
 FAR_PERIODS = 15
 RETRY_FACTOR = 2.5
 LEAST_PERIODS = 3
+ATTEMPTS = 3
 
 # The time step is capped at a small share of the loop period, and at 10 ns at least: at ss
 # a 10 ns cap costs 20 times the CPU time and moves the averaged current by 0.2%.
@@ -81,6 +82,20 @@ def averaged_current(t, pd, current, vdd, least=LEAST_PERIODS):
     edges = edges[1:]
     mean = measure.window_mean(t, current, edges[0], edges[-1])
     return float(mean), len(edges) - 1, float(edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def longer_run(t, pd, vdd, length):
+    """Length of the next try after a run of the given length held too few periods.
+
+    Large input differences stretch the loop period several times, so the next run is sized
+    from the periods that this one did show, and is at least RETRY_FACTOR times longer.
+    """
+    edges = measure.crossings(t, pd, 0.5 * vdd, "rise")
+    if len(edges) >= 3:
+        # the first period after EN rises is a start-up period and is left out
+        period = float(edges[-1] - edges[1]) / (len(edges) - 2)
+        return max(RETRY_FACTOR * length, 1.3 * (LEAST_PERIODS + 2) * period + float(edges[1]))
+    return RETRY_FACTOR * length
 
 
 class Bench:
@@ -154,17 +169,17 @@ class Bench:
         raise CharacterisationError(f"the loop gives no whole period in {1e6 * PERIOD_TRIES[-1]:.4g} us")
 
     def current(self, point):
-        """Averaged current of one point, run once more at a greater length if too few periods fit."""
+        """Averaged current of one point, run again at a greater length while too few periods fit."""
         length = point.periods * self.period
-        for attempt in range(2):
+        for attempt in range(ATTEMPTS):
             data = self.run(point, length)
             try:
                 current, periods, period = averaged_current(data["time"], data["v(xdut.pd)"], data["i(vout)"], self.vdd)
             except ValueError as error:
-                if attempt == 0:
-                    length *= RETRY_FACTOR
-                    continue
-                raise CharacterisationError(f"{point.name}: {error}") from None
+                if attempt == ATTEMPTS - 1:
+                    raise CharacterisationError(f"{point.name}: {error}") from None
+                length = longer_run(data["time"], data["v(xdut.pd)"], self.vdd, length)
+                continue
             self.results.append(Result(point, current, periods, period))
             return current
         raise AssertionError("unreachable")

@@ -46,6 +46,23 @@ def read_parameters(path=OUTPUT):
     return parameters
 
 
+# the parameters whose change the model bench reports, all positive
+SCALED = ("gmp_lo", "gmp_mid", "gmp_hi", "gmn_lo", "gmn_mid", "gmn_hi", "ion_p", "ion_n")
+
+
+def change_pct(fitted, committed):
+    """Largest relative change of the gm and current-limit parameters against the committed ones (%)."""
+    changes = []
+    for name in SCALED:
+        if name not in fitted or name not in committed:
+            raise ValueError(f"{name} is missing from the parameters compared")
+        new, old = float(fitted[name]), float(committed[name])
+        if not (new > 0 and old > 0):
+            raise ValueError(f"{name} must be positive, got {new!r} against {old!r}")
+        changes.append(100.0 * abs(new - old) / old)
+    return max(changes)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=pathlib.Path, help="the spec folder of a signoff run or sim")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import measure
-from model import characterise, equations, fit, follower
+from model import characterise, collect, equations, fit, follower
 
 # a known core, close to the drawn one at tt
 KNOWN = {
@@ -179,6 +179,15 @@ def test_averaged_current_needs_periods():
         characterise.averaged_current(t, pd, np.zeros_like(t), 0.5)
 
 
+def test_longer_run_follows_the_stretched_period():
+    # edges every 20 us from 5 us on, in a 60 us run sized for a 4.5 us period
+    t = np.linspace(0, 60e-6, 6001)
+    pd = np.where(((t - 5e-6) % 20e-6 < 10e-6) & (t > 5e-6), 0.5, 0.0)
+    length = characterise.longer_run(t, pd, 0.5, 60e-6)
+    assert length >= 1.3 * 5 * 20e-6
+    assert characterise.longer_run(t[:100], pd[:100], 0.5, 60e-6) == pytest.approx(150e-6)
+
+
 def test_garbled_record_fails(tmp_path):
     path = tmp_path / "hold.dat"
     path.write_text(" time v(xdut.pd) i(vout)\n 0 0 1e-9\n 1e-6 zero 1e-9\n")
@@ -277,3 +286,33 @@ def test_verilog_a_matches_equations(tmp_path):
         simulated = float(line.split("=")[1])
         expected = equations.output_current(KNOWN, vinp, vinn, vout, vdd, enable=vdd)
         assert simulated == pytest.approx(expected, rel=1e-3, abs=1e-13), (index, simulated, expected)
+
+
+# committed parameters
+
+def test_change_against_committed_both_orders():
+    changed = dict(KNOWN, gmn_mid=2 * KNOWN["gmn_mid"])
+    assert collect.change_pct(changed, KNOWN) == pytest.approx(100)
+    assert collect.change_pct(KNOWN, changed) == pytest.approx(50)
+    assert collect.change_pct(KNOWN, KNOWN) == 0
+    # edges, ks and go are left out
+    assert collect.change_pct(dict(KNOWN, vp_mid=5e-3, ks=1.0), KNOWN) == 0
+
+
+def test_change_refuses_missing_or_bad_parameters():
+    with pytest.raises(ValueError):
+        collect.change_pct({k: v for k, v in KNOWN.items() if k != "ion_p"}, KNOWN)
+    with pytest.raises(ValueError):
+        collect.change_pct(dict(KNOWN, gmp_lo=0.0), KNOWN)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.csv"
+    names = ["corner"] + list(equations.PARAMETERS)
+    path.write_text("# generated\n" + ",".join(names) + "\n" + ",".join(["tt"] + [repr(KNOWN[n]) for n in names[1:]]) + "\n")
+    assert collect.read_parameters(path)["tt"] == pytest.approx(KNOWN)
+    path.write_text(",".join(names) + "\n" + ",".join(["tt"] + ["x"] * (len(names) - 1)) + "\n")
+    with pytest.raises(ValueError):
+        collect.read_parameters(path)
+    with pytest.raises(ValueError):
+        collect.read_parameters(tmp_path / "none.csv")
