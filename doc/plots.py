@@ -63,7 +63,7 @@ def supply_plot(corner):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     data, t_mid, out = averaged(RUNS / "supply" / f"{corner}_cload_150p" / "supply.dat", ["v(vdd)"])
     axis.plot(t_mid * 1e6, (out - out[0]) * 1e3, label="OUT change, period average")
-    axis.plot(data["time"] * 1e6, (data["v(vdd)"] - data["v(vdd)"][0]) * 1e3 / 10, ":", label="VDD change / 10")
+    axis.plot(data["time"] * 1e6, (data["v(vdd)"] - data["v(vdd)"][0]) * 1e3 / 100, ":", label="VDD change / 100")
     finish(figure, axis, "change (mV)", f"20 mV supply step, input at mid-supply, 150 pF, {corner}, extracted",
            f"supply_{corner}.png")
 
@@ -82,13 +82,23 @@ def ripple_plot(corner):
 
 
 def startup_plot(corner):
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    for preset in ("0", "1"):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, height_ratios=(2, 1))
+    for preset, name in (("0", "VSS"), ("1", "VDD")):
         path = RUNS / "startup" / f"{corner}_cload_150p_preset_{preset}" / "startup.dat"
-        data = measure.load_wrdata(path, ["v(out)", PD])
-        line, = axis.plot(data["time"] * 1e6, data[PD], lw=0.5, alpha=0.6, label=f"PD, preset to {'VDD' if preset == '1' else 'VSS'}")
-        axis.plot(data["time"] * 1e6, data["v(out)"], color=line.get_color(), label=f"OUT, preset to {'VDD' if preset == '1' else 'VSS'}")
-    finish(figure, axis, "V", f"Start-up with inner nodes preset, 150 pF, {corner}, extracted", f"startup_{corner}.png")
+        data, t_mid, out = averaged(path, [])
+        early = data["time"] <= 60e-6
+        line, = top.plot(t_mid[t_mid <= 60e-6] * 1e6, (out[t_mid <= 60e-6] - data["v(out)"][0]) * 1e3, "o-", ms=2,
+                         label=f"inner nodes preset to {name}")
+        bottom.plot(data["time"][early] * 1e6, data[PD][early], lw=0.6, color=line.get_color())
+    top.set_ylabel("OUT change, period average (mV)")
+    top.set_title(f"Start-up with inner nodes preset, 150 pF, {corner}, extracted")
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3)
+    bottom.set_ylabel("PD (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / f"startup_{corner}.png", dpi=80)
 
 
 def model_step_plot(corner):
@@ -114,7 +124,7 @@ def thd_plot(corner):
     axis.bar(np.arange(1, len(level) + 1), level, bottom=0)
     axis.set_xlabel("harmonic of 20 Hz")
     axis.set_ylabel("dB below the fundamental")
-    axis.set_title(f"OUT spectrum of a 20 Hz sine over 80% of the supply, 150 pF, {corner}, model")
+    axis.set_title(f"OUT spectrum, 20 Hz sine over 80% of the supply, 150 pF, {corner}, model")
     axis.set_xticks(np.arange(1, len(level) + 1))
     axis.grid(alpha=0.3)
     figure.tight_layout()

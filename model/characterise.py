@@ -119,7 +119,7 @@ class Bench:
                    if not os.environ.get(name)]
         if missing:
             raise CharacterisationError(f"{', '.join(missing)} not set; run this through signoff")
-        jobs = int(os.environ.get("MODEL_JOBS", "6"))
+        jobs = int(os.environ.get("MODEL_JOBS", "3"))
         return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                    float(os.environ["SIGNOFF_VDD"]), jobs)
 

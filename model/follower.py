@@ -122,14 +122,18 @@ def thd(folder, card, osdi, vdd):
 
 
 def linearity(folder, card, osdi, vdd):
-    """Follower error (V) against input (V) on the slow ramp up and down, as two (input, error) pairs."""
+    """Follower error (V) against input (V) from 5% to 95% of supply on the slow ramp up and down.
+
+    The ramp runs from 2% to 98%, so that at 5% and 95% the output has left the turning point.
+    """
     text = model_device(card) + f".param vdd={float(vdd):.9g}\n"
     data = run(folder, "linearity.sp", text, osdi, ["v(out)", "v(src)"], "linearity.dat")
     t, out, source = data["time"], data["v(out)"], data["v(src)"]
     if t[-1] < 2.2 - 1e-6:
         raise FollowerError(f"the ramp record ends at {t[-1]:.4g} s")
-    up = (t >= 0.1) & (t <= 1.1)
-    down = (t >= 1.2) & (t <= 2.2)
+    inside = (source >= 0.05 * vdd - 1e-9) & (source <= 0.95 * vdd + 1e-9)
+    up = (t >= 0.1) & (t <= 1.1) & inside
+    down = (t >= 1.2) & (t <= 2.2) & inside
     return (source[up], out[up] - source[up]), (source[down], out[down] - source[down])
 
 

@@ -67,7 +67,8 @@ def main():
         "# Follower error on the averaged model",
         "",
         "The averaged model (model/rotor_ota_avg.va, parameters from model/parameters.csv) follows an input "
-        "that ramps from 5% to 95% of the supply in 1 s and back, into 150 pF. The error is OUT minus the "
+        "that ramps from 2% to 98% of the supply in 1 s and back, into 150 pF, and the table reads it from 5% "
+        "to 95%. The error is OUT minus the "
         "input. On the way up the output rests at the upper edge of the dead zone and on the way down at the "
         "lower edge, so the two columns bound the static error at each level. Below 10% and above 90% the "
         "model extrapolates its three measured levels.",
