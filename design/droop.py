@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Hold-node droop and supply current of the follower with EN low."""
 
-import re
-
 import runs
 from kickback import FollowerRun
 
@@ -25,17 +23,7 @@ def make_run(corner, level, blocks):
 
 
 def read_measures(log_text, where):
-    """The droop deck's three measures from its ngspice log; a missing or failed one raises."""
-    values = {}
-    for name in MEASURES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)", log_text, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise runs.DesignError(f"{where}: expected one '{name} = value' line, found {len(found)}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise runs.DesignError(f"{where}: '{name}' is not a number ({found[0]!r})") from None
-    return values
+    return runs.log_values(log_text, where, MEASURES)
 
 
 def droop(values):

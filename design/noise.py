@@ -149,19 +149,7 @@ def read_spectra(path, needed=("inoise_spectrum", "onoise_spectrum")):
 
 
 def read_values(log_text, where, names=LOG_VALUES):
-    """The deck's printed 'name = value' lines from its ngspice log; a missing or repeated one raises."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise runs.DesignError(f"{where}: expected one '{name} = value' line, found {len(found)}")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise runs.DesignError(f"{where}: '{name}' is not a number ({found[0]!r})") from None
-        if not np.isfinite(values[name]):
-            raise runs.DesignError(f"{where}: '{name}' is not finite")
-    return values
+    return runs.log_values(log_text, where, names)
 
 
 def generators(spectra):

@@ -88,6 +88,25 @@ def corner_set(text):
     return tuple(known[name] for name in names)
 
 
+def log_values(log_text, where, names):
+    """The deck's printed 'name = value' lines from its ngspice log; a missing, repeated or non-finite one raises.
+
+    A measure over a window may follow its value with ngspice's own 'from= ... to= ...'.
+    """
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$", log_text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise DesignError(f"{where}: expected one '{name} = value' line, found {len(found)}")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise DesignError(f"{where}: '{name}' is not a number ({found[0]!r})") from None
+        if not np.isfinite(values[name]):
+            raise DesignError(f"{where}: '{name}' is not finite")
+    return values
+
+
 def results_folder(text):
     """design/results for the main corners and build/design/SET for any other, so the kept results stay whole."""
     if text == "main":

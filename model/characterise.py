@@ -5,6 +5,7 @@ import csv
 import dataclasses
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -48,7 +49,6 @@ SHORTEST_STEP = 10e-9
 STEPS_PER_PERIOD = 450
 
 NGSPICE_TIMEOUT_S = 1800
-DONE_MARKER = "hold deck finished"
 
 
 class CharacterisationError(RuntimeError):
@@ -98,6 +98,23 @@ def longer_run(t, pd, vdd, length):
     return RETRY_FACTOR * length
 
 
+def run_deck(folder, deck, what):
+    """Run a deck of model/decks in batch in its folder, its log beside it; any sign of a failed run raises."""
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                              timeout=NGSPICE_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise CharacterisationError(f"{what}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
+    log = done.stdout + done.stderr
+    (pathlib.Path(folder) / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise CharacterisationError(f"{what}: ngspice exited with {done.returncode}")
+    try:
+        ngspice.check_log(log, what, f"{deck.removesuffix('.sp')} deck finished")
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from None
+
+
 class Bench:
     """ngspice runs of the hold deck in one folder per point, at the corner that signoff sets."""
 
@@ -138,21 +155,8 @@ class Bench:
             f".csparam tstop={float(length):.9g}\n"
             f".csparam tstep={float(self.time_step(length)):.9g}\n"
         )
-        deck = folder / "hold.sp"
-        deck.write_text((DECKS / "hold.sp").read_text())
-        try:
-            done = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=folder, capture_output=True, text=True,
-                                  timeout=NGSPICE_TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise CharacterisationError(f"{point.name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
-        log = done.stdout + done.stderr
-        (folder / "ngspice.log").write_text(log)
-        if done.returncode != 0:
-            raise CharacterisationError(f"{point.name}: ngspice exited with {done.returncode}")
-        try:
-            ngspice.check_log(log, point.name, DONE_MARKER)
-        except ValueError as error:
-            raise CharacterisationError(str(error)) from None
+        shutil.copyfile(DECKS / "hold.sp", folder / "hold.sp")
+        run_deck(folder, "hold.sp", point.name)
         return measure.load_wrdata(folder / "hold.dat", ["v(xdut.pd)", "i(vout)"])
 
     def loop_period(self):

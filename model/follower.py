@@ -3,7 +3,6 @@
 import math
 import pathlib
 import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -12,14 +11,12 @@ for folder in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(folder))
 
 import measure  # noqa: E402
-from measure import ngspice  # noqa: E402
 from model import characterise  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 STEP = 10e-3
 STEP_AT = 189e-6
 CLOAD = 150e-12
-TIMEOUT_S = 1800
 
 # the model's step runs for this many time constants C/gm after the input step
 MODEL_TAUS = 40
@@ -54,18 +51,7 @@ def run(folder, deck, run_text, osdi, columns, output):
     (folder / "run.spice").write_text(run_text)
     shutil.copyfile(DECKS / deck, folder / deck)
     shutil.copyfile(osdi, folder / "rotor_ota_avg.osdi")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise FollowerError(f"{folder.name}: ngspice ran past {TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise FollowerError(f"{folder.name}: ngspice exited with {done.returncode}")
-    try:
-        ngspice.check_log(log, f"{folder.name}/{deck}", f"{deck.removesuffix('.sp')} deck finished")
-    except ValueError as error:
-        raise FollowerError(str(error)) from None
+    characterise.run_deck(folder, deck, f"{folder.name}/{deck}")
     return measure.load_wrdata(folder / output, columns)
 
 
