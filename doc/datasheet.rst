@@ -222,7 +222,7 @@ Start-up at tt with every inner node preset to VSS or to VDD and the hold node a
 
 .. image:: thd_tt.png
 
-Harmonics of the output for a 20 Hz sine from 10% to 90% of the supply into 150 pF on the averaged model at tt, from two whole cycles (thd bench of the signoff run). The odd harmonics come from the dead zone, which the output crosses twice a cycle, and the even ones from the difference between the 10% and 90% edges. The THD is 0.69% at tt, 1.61% at ss and 6.79% at ff.
+Harmonics of the output for a 20 Hz sine from 10% to 90% of the supply into 150 pF on the averaged model at tt, from two whole cycles (thd bench of the signoff run, which ``make thd`` runs on its own). The odd harmonics come from the dead zone, which the output crosses twice a cycle, and the even ones from the difference between the 10% and 90% edges. The THD is 0.69% at tt, 1.61% at ss and 6.79% at ff.
 
 Noise
 -----

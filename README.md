@@ -45,7 +45,7 @@ Figures from `signoff run signoff/rotor_follower.toml` on a clone of commit 7c58
 | follow, 150 pF | at most 20 mV | 5.317 mV | - | 55.8 mV at 10% | 3.186 mV | open (ss, ff) |
 | startup, presets 0 and 1 | at most 250 us | 38.73, 40.87 us | - | 28.48, 28.74 us | 26.76, 28.2 us | open (ss) |
 | model_gbw | at most 25% | 7.73% (model 11.94 kHz, transistors 11.08 kHz) | - (model 0.74 kHz) | - | | open (ss, ff) |
-| model_parameters (own row) | at most 5% | 0.0004% | 0.0003% | 0.0000% | | met |
+| model_parameters (own row) | at most 5% | 0.0004% | 0.0003% | 0.0003% | | met |
 | thd (stretch, on the model) | at most 1% | 0.69% | 1.61% | 6.79% | | printed |
 | static_error_mismatch (own row, 5 samples) | at most 3 mV | 2.57 to 45.5 mV, one sample no figure | | | 12.4 to 32.8 mV | open |
 | psrr_mismatch (own row, 5 samples) | at least 34 dB | 16.8 to 38.1 dB | | | 18.0 to 27.9 dB | open |
@@ -60,7 +60,7 @@ The crossings run on the drawn core (`make crossings`, design/results/crossings.
 
 A revised core with balanced input pairs ran the loop 13 times faster at ss but lost its gain at 10% of supply, so it was not kept (doc/notes/06-balanced-input-stage.rst, doc/attempts.rst).
 
-Two circuit slips are planted by the models configuration, each as a patch applied to a copy: the plus C-element's input pins swapped, which the follow_tt row catches, and the output nfet drawn and netlisted at W 5 in place of 2.5, which moves the fitted pull-down limit and gm at tt to more than twice the committed values, so the model_parameters row catches it.
+Two circuit slips are planted by the models configuration, each as a patch applied to a copy: the plus C-element's input pins swapped, which the follow_tt row catches, and the output nfet drawn and netlisted at W 5 in place of 2.5, which moves the fitted pull-down limit and gm to more than twice the committed values, so the model_parameters row catches it (a change of 153% to 172% at the three corners in the CI run).
 
 ## Layout
 
