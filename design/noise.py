@@ -246,33 +246,6 @@ def read_drive(netlist, path=TDELAY_CSV):
     return drive
 
 
-def result_table(path, netlist, columns):
-    """Rows of the first table in a design result that has every one of columns, as dicts of cell text."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise runs.DesignError(f"{path} not found; run make -C design {path.stem}")
-    text = path.read_text()
-    match = re.search(r"fingerprint \(design/runs\.py\) is ([0-9a-f]{12})", text)
-    if not match:
-        raise runs.DesignError(f"{path} has no blocks fingerprint")
-    if match.group(1) != netlist:
-        raise runs.DesignError(f"{path} is for blocks {match.group(1)}, not the present {netlist}; run make -C design {path.stem}")
-
-    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")]
-             for line in text.splitlines() if line.startswith("|")]
-    for index, header in enumerate(cells):
-        if all(column in header for column in columns):
-            rows = []
-            for row in cells[index + 2:]:
-                if len(row) != len(header) or row == header:
-                    break
-                rows.append(dict(zip(header, row)))
-            if not rows:
-                raise runs.DesignError(f"{path}: the table with {', '.join(columns)} has no rows")
-            return rows
-    raise runs.DesignError(f"{path} has no table with the columns {', '.join(columns)}")
-
-
 def seconds(text):
     """A time such as '602 ns' or '1.46 us' in seconds."""
     prefixes = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -299,8 +272,8 @@ def trip_factors(netlist, gain_path=GAIN_MD, slopes_path=SLOPES_MD):
     G x t_ramp x vD (gain.md), so v reads as an input of v/(S G t_ramp). S is the MUL slope at the trip point
     (slopes.md).
     """
-    gains = result_table(gain_path, netlist, ("Corner", "Level", "t_ramp up", "G up (/V)", "t_ramp down", "G down (/V)"))
-    slopes = result_table(slopes_path, netlist, ("Corner", "Level", "Pull-up (V/us)", "Pull-down (V/us)"))
+    gains = runs.result_table(gain_path, netlist, ("Corner", "Level", "t_ramp up", "G up (/V)", "t_ramp down", "G down (/V)"))
+    slopes = runs.result_table(slopes_path, netlist, ("Corner", "Level", "Pull-up (V/us)", "Pull-down (V/us)"))
     slope_by = {(row["Corner"], row["Level"]): row for row in slopes}
     factors = {}
     for row in gains:

@@ -468,6 +468,33 @@ def run_all(runs, library, run_dir):
     return [future.result() for future in futures]
 
 
+def result_table(path, netlist, columns):
+    """Rows of the first table in a design result that has every one of columns, as dicts of cell text."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path} not found; run make -C design {path.stem}")
+    text = path.read_text()
+    match = re.search(r"fingerprint \(design/runs\.py\) is ([0-9a-f]{12})", text)
+    if not match:
+        raise DesignError(f"{path} has no blocks fingerprint")
+    if match.group(1) != netlist:
+        raise DesignError(f"{path} is for blocks {match.group(1)}, not the present {netlist}; run make -C design {path.stem}")
+
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+             for line in text.splitlines() if line.startswith("|")]
+    for index, header in enumerate(cells):
+        if all(column in header for column in columns):
+            rows = []
+            for row in cells[index + 2:]:
+                if len(row) != len(header) or row == header:
+                    break
+                rows.append(dict(zip(header, row)))
+            if not rows:
+                raise DesignError(f"{path}: the table with {', '.join(columns)} has no rows")
+            return rows
+    raise DesignError(f"{path} has no table with the columns {', '.join(columns)}")
+
+
 def fingerprint(blocks):
     """SHA-256 over the names and contents of the .spice files in a blocks folder, first 12 hex digits."""
     digest = hashlib.sha256()

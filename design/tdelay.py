@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """t_D of the mcswap_driver and the EQ pulse at each corner, beside the output stage's full drive at three OUT levels."""
 
-import pathlib
-import re
-
 import numpy as np
 
 import runs
@@ -115,26 +112,11 @@ def measure(folder, corner, half):
 
 def read_gain(netlist, path=GAIN_MD, corner=FLOOR_CORNER, level="50%"):
     """The lower G of the two phases at one corner and level, from the table of the gain run's gain.md."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise runs.DesignError(f"{path} not found; run make -C design gain")
-    text = path.read_text()
-    match = re.search(r"fingerprint \(design/runs\.py\) is ([0-9a-f]{12})", text)
-    if not match:
-        raise runs.DesignError(f"{path} has no blocks fingerprint")
-    if match.group(1) != netlist:
-        raise runs.DesignError(f"{path} is for blocks {match.group(1)}, not the present {netlist}; run make -C design gain")
-
-    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
-            for line in text.splitlines() if line.startswith("|")]
-    header = next((row for row in rows if "Corner" in row and "Level" in row and "Lower" in row), None)
-    if header is None:
-        raise runs.DesignError(f"{path} has no table with Corner, Level and Lower columns")
-    found = [row for row in rows if len(row) == len(header)
-             and row[header.index("Corner")] == corner and row[header.index("Level")] == level]
+    rows = runs.result_table(path, netlist, ("Corner", "Level", "Lower"))
+    found = [row for row in rows if row["Corner"] == corner and row["Level"] == level]
     if len(found) != 1:
         raise runs.DesignError(f"{path}: {len(found)} rows for {corner} at {level}, expected exactly one")
-    cell = found[0][header.index("Lower")]
+    cell = found[0]["Lower"]
     try:
         gain = float(cell.split()[0])
     except (ValueError, IndexError):
