@@ -20,10 +20,10 @@ RUNS = ROOT / "build" / "signoff" / "rotor_follower" / "spec"
 PD = "v(xdut.xota.pd)"
 
 
-def averaged(path, names):
-    data = measure.load_wrdata(path, ["v(out)", PD, *names])
+def averaged(path, names, clock=PD):
+    data = measure.load_wrdata(path, ["v(out)", clock, *names])
     t = data["time"]
-    edges = measure.crossings(t, data[PD], 0.5 * max(data[PD]), "rise")
+    edges = measure.crossings(t, data[clock], 0.5 * max(data[clock]), "rise")
     t_mid, out = measure.period_average(t, data["v(out)"], edges)
     return data, t_mid, out
 
@@ -103,12 +103,9 @@ def startup_plot(corner):
 
 def model_step_plot(corner):
     folder = RUNS / "model" / corner
-    transistors = measure.load_wrdata(folder / "step_transistors" / "step.dat", ["v(out)", "v(pd)"])
+    transistors, t_mid, out = averaged(folder / "step_transistors" / "step.dat", [], clock="v(pd)")
     model = measure.load_wrdata(folder / "step_model" / "step.dat", ["v(out)"])
-    t = transistors["time"]
-    edges = measure.crossings(t, transistors["v(pd)"], 0.5 * max(transistors["v(pd)"]), "rise")
-    t_mid, out = measure.period_average(t, transistors["v(out)"], edges)
-    shown = model["time"] <= t[-1]
+    shown = model["time"] <= transistors["time"][-1]
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(t_mid * 1e6, out * 1e3, "o-", ms=2, label="transistors (extracted), period average")
     axis.plot(model["time"][shown] * 1e6, model["v(out)"][shown] * 1e3, label="averaged model")

@@ -24,7 +24,7 @@ def characterised(bench):
     (folder / "parameters.spice").write_text(card)
     for note in notes:
         print(f"note: {note}", file=sys.stderr)
-    return parameters, card, follower.compile_model(folder)
+    return parameters, card, characterise.compile_model(folder)
 
 
 def print_figures(figures):

@@ -127,7 +127,3 @@ def gbw_error_pct(model_hz, transistor_hz):
     if not (math.isfinite(model_hz) and math.isfinite(transistor_hz) and transistor_hz > 0):
         raise ValueError(f"no comparison of {model_hz!r} with {transistor_hz!r} Hz")
     return 100.0 * abs(model_hz - transistor_hz) / transistor_hz
-
-
-def compile_model(folder):
-    return characterise.compile_model(folder)
