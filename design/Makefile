@@ -6,15 +6,15 @@ COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py $(EXTRACTED)
 
 SAMPLES ?= 200
 
-.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain noise mismatch_200 crossings
+.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain noise transfer mismatch_200 crossings
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
 
-all: tdelay slopes carried kickback pulse_loss droop chain gain noise
+all: tdelay slopes carried kickback pulse_loss droop chain gain noise transfer
 
 # Every run loads the loop nets with the layout's wiring, so the extraction comes first.
-tdelay slopes carried kickback pulse_loss droop chain gain noise crossings: $(EXTRACTED)
+tdelay slopes carried kickback pulse_loss droop chain gain noise transfer crossings: $(EXTRACTED)
 
 $(EXTRACTED): ../layout/rotor_ota.tcl $(wildcard ../blocks/*.spice)
 	$(MAKE) -C .. extracted
@@ -48,6 +48,11 @@ chain: results/tdelay.csv
 
 gain:
 	$(PYTHON) gain.py
+
+# The running core's open-loop transfer, the judge of an input stage. TRANSFER_AS=NAME writes
+# results/transfer_NAME.md instead, which transfer.md then carries as an earlier netlist's table.
+transfer:
+	$(PYTHON) transfer.py
 
 # The input noise estimate takes the loop bandwidth from the tdelay CSV and the trip inverters' weight from
 # slopes.md and gain.md, which must be for the same blocks (make -C design slopes gain).

@@ -20,7 +20,8 @@ ROOT = HERE.parent
 BLOCKS = ROOT / "blocks"
 DECKS = HERE / "decks"
 
-MAX_PARALLEL = 2
+# ngspice runs at once, one thread each; DESIGN_JOBS lowers or raises it on a shared machine
+MAX_PARALLEL = int(os.environ.get("DESIGN_JOBS", "2"))
 NGSPICE_TIMEOUT_S = 1800
 DONE_MARKER = "design deck finished"
 
@@ -281,6 +282,11 @@ def add_wire_loads(blocks, extracted=None):
     path.write_text(with_wire_loads(path.read_text(), net_wiring(extracted.read_text())))
 
 
+def has_wire_estimates(blocks):
+    """True when the schematic's rotor_ota carries its own wire estimates, as an undrawn core does."""
+    return any(True for _ in rotor_ota_capacitors((pathlib.Path(blocks) / "rotor_ota.spice").read_text()))
+
+
 def rotor_wire_loads(blocks, names):
     loads = wire_loads((blocks / "rotor_ota.spice").read_text())
     missing = [name for name in names if name not in loads]
@@ -420,6 +426,9 @@ class Run:
     def top_deck(self, library):
         params = {"vdd": self.corner.vdd, **self.params}
         passives = "" if self.corner.res == "typ" else f", res {self.corner.res}, cap {self.corner.cap}"
+        # a tuple of vector names becomes an ngspice list variable, such as the nodes a deck saves
+        lists = {key: value for key, value in self.controls.items() if isinstance(value, tuple)}
+        numbers = {key: value for key, value in self.controls.items() if key not in lists}
         lines = [
             f"* {self.deck} at {self.corner.name}, {self.corner.vdd:g} V, {self.corner.temp:g} C{passives}",
             *model_lines(library, self.corner),
@@ -427,7 +436,8 @@ class Run:
             f".include {self.blocks / 'rotor_ota.spice'}",
             "",
             ".control",
-            "set " + " ".join(f"{key}={value:.6g}" for key, value in self.controls.items()),
+            "set " + " ".join(f"{key}={value:.6g}" for key, value in numbers.items()),
+            *(f"set {key} = ( {' '.join(value)} )" for key, value in lists.items()),
             ".endc",
             "",
             f".include {DECKS / (self.deck + '.sp')}",
@@ -528,7 +538,8 @@ def main(name, body):
     try:
         blocks = run_dir / "blocks"
         shutil.copytree(BLOCKS, blocks)
-        add_wire_loads(blocks)
+        if not has_wire_estimates(blocks):
+            add_wire_loads(blocks)
         target = body(library, run_dir, blocks)
         failed = False
     except (DesignError, ValueError, OSError) as error:
