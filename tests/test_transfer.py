@@ -139,7 +139,16 @@ def test_phase_ratio_refuses_a_dead_phase():
 
 # headroom
 
-def test_headroom_reads_each_device_type_the_right_way():
+FIRST_CUT_PAIRS = (
+    ("plus pfet", "p", "v(xota.xcep.up)", "v(xota.mulp)", "up"),
+    ("minus pfet", "p", "v(xota.xcen.up)", "v(xota.muln)", "up"),
+    ("plus nfet", "n", "v(xota.xcep.down)", "v(xota.mulp)", "down"),
+    ("minus nfet", "n", "v(xota.xcen.down)", "v(xota.muln)", "down"),
+)
+
+
+def test_headroom_reads_each_device_type_the_right_way(monkeypatch):
+    monkeypatch.setattr(transfer, "PAIRS", FIRST_CUT_PAIRS)
     record = synthetic_record()
     time = record["time"]
     phase = (time % US) / US
