@@ -1,6 +1,6 @@
 # rotor-follower
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := level step static offset supply ripple startup
+BENCHES := level step static offset supply ripple startup model thd
 # extra flags for signoff sim, such as -j 2 on a shared machine
 SIMFLAGS ?=
 export PDK_ROOT ?= /opt/pdk

@@ -21,27 +21,29 @@ cl out 0 {cload}
 xdut vdd 0 en inp out rotor_follower
 .ic v(out)={level*vdd}
 
-* aggressor: 100 kHz into eight inv_4
-* No hd chain toggles at ss. Their pfet_01v8_hvt carries about 8 pA/um at 0.45 V and
-* 0 C, so one inv_1 takes about 74 us to raise the next, and the post script's toggle
-* check fails there.
+* aggressor: 100 kHz from a source with 10 ns edges into eight inv_4
+* The chain has its own probe on the shared supply, so its current pulses are read. No hd
+* chain toggles at ss, whose pfet_01v8_hvt carries about 8 pA/um at 0.45 V and 0 C, so there
+* one inv_1 takes about 74 us to raise the next; the post script reports how many stages
+* toggle and what the chain draws at each corner.
 vtoggle toggle 0 pulse(0 {vdd} 20u 10n 10n 4.99u 10u)
 rtoggle toggle a0 1k
-xinv1 a0 0 0 vdd vdd a1 sky130_fd_sc_hd__inv_4
-xinv2 a1 0 0 vdd vdd a2 sky130_fd_sc_hd__inv_4
-xinv3 a2 0 0 vdd vdd a3 sky130_fd_sc_hd__inv_4
-xinv4 a3 0 0 vdd vdd a4 sky130_fd_sc_hd__inv_4
-xinv5 a4 0 0 vdd vdd a5 sky130_fd_sc_hd__inv_4
-xinv6 a5 0 0 vdd vdd a6 sky130_fd_sc_hd__inv_4
-xinv7 a6 0 0 vdd vdd a7 sky130_fd_sc_hd__inv_4
-xinv8 a7 0 0 vdd vdd a8 sky130_fd_sc_hd__inv_4
+vaggressor vdd vchain 0
+xinv1 a0 0 0 vchain vchain a1 sky130_fd_sc_hd__inv_4
+xinv2 a1 0 0 vchain vchain a2 sky130_fd_sc_hd__inv_4
+xinv3 a2 0 0 vchain vchain a3 sky130_fd_sc_hd__inv_4
+xinv4 a3 0 0 vchain vchain a4 sky130_fd_sc_hd__inv_4
+xinv5 a4 0 0 vchain vchain a5 sky130_fd_sc_hd__inv_4
+xinv6 a5 0 0 vchain vchain a6 sky130_fd_sc_hd__inv_4
+xinv7 a6 0 0 vchain vchain a7 sky130_fd_sc_hd__inv_4
+xinv8 a7 0 0 vchain vchain a8 sky130_fd_sc_hd__inv_4
 
-.save v(out) v(xdut.xota.pd) v(vdd) v(a8)
+.save v(out) v(xdut.xota.pd) v(vdd) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) i(vaggressor)
 .control
 set num_threads=1
 tran 10n 300u 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata ripple.dat v(out) v(xdut.xota.pd) v(vdd) v(a8)
+wrdata ripple.dat v(out) v(xdut.xota.pd) v(vdd) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) i(vaggressor)
 .endc
 .end

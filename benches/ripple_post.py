@@ -3,6 +3,8 @@
 
 import sys
 
+import numpy as np
+
 import common
 from common import measure
 
@@ -18,25 +20,65 @@ def check_toggles(t, y, level, t_start, t_stop, frequency=TOGGLE_HZ):
         times = times[(times >= t_start) & (times <= t_stop)]
         if len(times) < max(2, round(expected) - 1):
             raise ValueError(
-                f"the last inverter makes {len(times)} {direction} crossings of {level:.3g} V "
+                f"the node makes {len(times)} {direction} crossings of {level:.3g} V "
                 f"in {1e6 * (t_stop - t_start):.3g} us, expected about {expected:.3g}"
             )
         period = (times[-1] - times[0]) / (len(times) - 1)
         if abs(period * frequency - 1) > 0.05:
-            raise ValueError(f"the last inverter's {direction} edges come every {1e6 * period:.4g} us")
+            raise ValueError(f"the node's {direction} edges come every {1e6 * period:.4g} us")
+
+
+STAGES = [f"v(a{index})" for index in range(1, 9)]
+
+
+def toggling_stages(t, data, level, t_start, t_stop):
+    """How many chain outputs, counted from the first, toggle at 100 kHz inside the window."""
+    count = 0
+    for name in STAGES:
+        try:
+            check_toggles(t, data[name], level, t_start, t_stop)
+        except ValueError:
+            break
+        count += 1
+    return count
+
+
+def aggressor_pulses(t, current, t_start, t_stop, frequency=TOGGLE_HZ):
+    """Mean charge drawn from the supply per toggle period and the median of each period's peak current."""
+    periods = int((t_stop - t_start) * frequency)
+    if periods < 2:
+        raise ValueError(f"the window holds {periods} aggressor periods, need 2")
+    edges = t_stop - np.arange(periods, -1, -1) / frequency
+    _, means = measure.period_average(t, current, edges)
+    peaks = []
+    for first, second in zip(edges, edges[1:]):
+        inside = (t >= first) & (t < second)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"the aggressor period from {first * 1e6:.4g} us holds too few samples")
+        peaks.append(float(np.max(current[inside])))
+    return float(np.mean(means)) / frequency, float(np.median(peaks))
 
 
 def figures():
-    data = common.load("ripple.dat", ["v(out)", "v(xdut.xota.pd)", "v(vdd)", "v(a8)"])
+    data = common.load("ripple.dat", ["v(out)", "v(xdut.xota.pd)", "v(vdd)", "v(a0)", *STAGES, "i(vaggressor)"])
     t, out = data["time"], data["v(out)"]
     threshold = 0.5 * common.supply_level(data)
     t_start = float(t[-1]) - common.WINDOW
 
-    check_toggles(t, data["v(a8)"], threshold, t_start, float(t[-1]))
+    # the source's own edges must reach the chain at every corner
+    check_toggles(t, data["v(a0)"], threshold, t_start, float(t[-1]))
+    stages = toggling_stages(t, data, threshold, t_start, float(t[-1]))
+    charge, peak = aggressor_pulses(t, data["i(vaggressor)"], t_start, float(t[-1]))
+
     common.settled_mean(t, out, data["v(xdut.xota.pd)"], threshold, t[-1], TOLERANCE)
     ripple = measure.peak_to_peak(t, out, t_start, float(t[-1]))
     print(f"peak-to-peak over {1e6 * t_start:.4g} to {1e6 * t[-1]:.4g} us", file=sys.stderr)
-    return {"ripple_mv": 1e3 * ripple}
+    return {
+        "ripple_mv": 1e3 * ripple,
+        "aggressor_stages": stages,
+        "aggressor_charge_fc": 1e15 * charge,
+        "aggressor_peak_ua": 1e6 * peak,
+    }
 
 
 if __name__ == "__main__":

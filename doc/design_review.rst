@@ -186,3 +186,73 @@ The revised core was reviewed by one reviewer who had no part in it, with open-l
      - ``make -C design pulse_loss`` per phase at ss
 
 The reviewer also checked, and found sound: EN falling mid-phase at ff and ss (PD stops within one edge and both MUL nodes park at VDD), start-up at tt from every inner node at 0 and at VDD, no overlap of the two output pulses, the feedback sign in both phases wherever there is gain, the A, B, C, D sequence, the equaliser at ss (carried fraction at most 0.13), and the headroom at ss at 50% and 90% in the pull-up.
+
+Review of the drawn first cut and the second revision
+-----------------------------------------------------
+
+The drawn first cut and the balanced revision were read against the specification, and the plan's second revision was then reviewed with single-device runs at ss and ff and an ss inverter chain. The findings moved every loop time onto full-drive current and made the running core's open-loop transfer the judge of an input stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - A headroom check with both MUL nodes held at one voltage cannot see a shared source joining them. At 10% of supply and tt the balanced revision's pfet pair ran in triode a few millivolts above MUL, and the output moved 0.3 nA per mV of input against 13 nA per mV at mid-supply.
+     - critical
+     - A pair stays saturated only while V_S - MUL is at least about 70 mV. Candidates are judged on the running core's open-loop transfer.
+     - ``make -C design transfer`` (design/results/transfer.md), smallest V_S - V_D of each pair device
+   * - R20
+     - The ramps run on devices at about VDD/2 gate drive, which move 300 to 730 times from ss to ff, while t_D, the trip chain, w and I_ON move 37 to 94 times. At ss the chain took 5.5 to 128 us and the period was about 185 us; at ff Q_max reached 143 fC and the follower rested 55.8 mV off.
+     - critical
+     - Every current that sets a time in the loop is a full-drive current, which the input steers or modulates.
+     - transfer run at tt, ss and ff; ``make -C design chain pulse_loss``; every row at ss and ff
+   * - R21
+     - No sky130_fd_sc_hd inverter completes a toggle at 100 kHz at 0.45 V and 0 C (an inv_1 rises in about 74 us), so the ripple bench gave no figure at ss.
+     - high
+     - The chain is driven from a 100 kHz source with 10 ns edges at every corner. The bench reports how many stages toggle and the chain's charge and peak current per period, and takes the ripple with them.
+     - ripple row at every corner (figures aggressor_stages, aggressor_charge_fc, aggressor_peak_ua)
+   * - R22
+     - Slow mismatch samples dropped out of the statistics. At tt 4 of 20 offset samples and 66 of 200 gave no figure because fewer than ten periods fit the 70 us window.
+     - high
+     - The loop period at tt must hold for every sample, or the windows are set from the slowest sample's period.
+     - offset row with 20 of 20 figures; ``make mismatch_200``
+   * - R23
+     - The layout, the model fit and the datasheet were built on a core that misses two corners.
+     - medium
+     - Nothing is drawn or fitted again until the judge run meets its targets at three corners. The layout and its configuration wait in signoff/pending.
+     - signoff/pending (layout, layout_config, fault_layout)
+   * - R24
+     - The 15 pF figures at 90% ride on a single charge packet. Stability at 90% read 6.0% or 32.5% depending on the benches' kit cells.
+     - high
+     - gm_avg x T0 at most 24 pF for each sign of vD at every level, which bounds r at 0.8.
+     - transfer run; stability and overshoot rows
+   * - R25
+     - A folded pfet pair at 10% runs in triode at ff in every pull-down phase. A pair pfet W 0.42 L 0.35 into an nfet diode W 42 L 0.5 keeps V_S - V_D of 22 mV at 20 nA at ff, while ss gives 97 to 114 mV.
+     - critical
+     - The judge reads V_S - V_D of every pair device in each phase at ff and ss, 10% and 90%, with MULP and MULN apart.
+     - transfer run at ff and ss
+   * - R26
+     - Body-driven wells forward-bias at ff and load INP and OUT, worst with EN low (55.6 nA per device with the tails parked at VDD and the well at 10%).
+     - high
+     - Every tail gated by EN as well as PD, and the current into INP through 100 kohm held at 3 nA or less at ff, running and with EN low.
+     - transfer run at ff (INP running and with EN low)
+   * - R27
+     - A boosted input rail can't start at ss. With VB preset to VDD the tail gated at VDD has no drive (about 300 us to the first phase), and with VB at 0 it is off.
+     - high
+     - A start tail with its gate at VSS, or a doubler clocked by its own ring until PD runs.
+     - start-up from VB preset to VDD and to VSS at ss, where a candidate has a boosted rail (design/notes on the candidates)
+   * - R28
+     - The judge's r averages two phases, and the slower phase's r is 2 rho^2/(1 + rho^2) times larger. At rho = 2.1, gm_avg x T0 = 24 pF gives r = 1.30 in the slow phase.
+     - high
+     - The OUT current is averaged over each kind of phase separately. rho at most 1.5, and the slower phase's own 2Q/vD at most 24 pF.
+     - transfer run (columns 2Q/vD up and down, rho)
+   * - R29
+     - At ss the dead zone, gm_avg and r can't all be met with a decoder that loses short pulses. 0.5 mV at 2.8 uS and 24 pF needs w of about 21 ns at G = 20, and an LVT inverter at ss takes 39 to 54 ns per edge.
+     - high
+     - The decoder and output pass every pulse, short ones as a minimum packet, so the loop dithers by one packet.
+     - transfer run's dead zone at ss; static_error row at ss

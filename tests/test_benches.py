@@ -387,24 +387,43 @@ def test_stuck_or_weak_inverter_fails():
         ripple_post.check_toggles(t, 0.1 * square_clock(t, 10e-6, edge=5e-9), 0.25, 80e-6, 150e-6)
 
 
-def ripple_record(path, toggling=True):
-    # 1 mV peak to peak triangle at 100 kHz on a 1 us loop clock
-    t = np.linspace(0, 300e-6, 30001)
+def ripple_record(path, toggling=True, stages=8, pulse=(1e-6, 100e-9)):
+    # 1 mV peak to peak triangle at 100 kHz on a 1 us loop clock; the chain draws one square current pulse a period
+    t = np.linspace(0, 300e-6, 300001)
     phase = np.mod(t, 10e-6) / 10e-6
     out = 0.25 + 1e-3 * (np.abs(2 * phase - 1) - 0.5)
-    last = square_clock(t, 10e-6, edge=5e-9) if toggling else 0.5 + 0 * t
-    columns = {"time": t, "v(out)": out, "v(xdut.xota.pd)": square_clock(t, 1e-6), "v(vdd)": 0.5 + 0 * t, "v(a8)": last}
+    clock = square_clock(t, 10e-6, edge=5e-9) if toggling else 0.5 + 0 * t
+    height, width = pulse
+    columns = {"time": t, "v(out)": out, "v(xdut.xota.pd)": square_clock(t, 1e-6), "v(vdd)": 0.5 + 0 * t, "v(a0)": clock}
+    for index in range(1, 9):
+        columns[f"v(a{index})"] = clock if index <= stages else 0.5 + 0 * t
+    columns["i(vaggressor)"] = np.where((phase > 0.1) & (phase < 0.1 + width / 10e-6), height, 0.0)
     write_wrdata(path / "ripple.dat", columns)
 
 
 def test_ripple_of_a_known_record(tmp_path):
     ripple_record(tmp_path)
-    assert figures_of(run_post("ripple", tmp_path))["ripple_mv"] == pytest.approx(1.0, rel=1e-3)
+    found = figures_of(run_post("ripple", tmp_path))
+    assert found["ripple_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert found["aggressor_stages"] == 8
 
 
-def test_ripple_fails_when_the_aggressor_stops(tmp_path):
+def test_ripple_counts_the_stages_that_toggle(tmp_path):
+    ripple_record(tmp_path, stages=3)
+    assert figures_of(run_post("ripple", tmp_path))["aggressor_stages"] == 3
+
+
+@pytest.mark.parametrize("height, width", [(1e-6, 100e-9), (2e-6, 50e-9)])
+def test_aggressor_charge_and_peak_of_known_pulses(tmp_path, height, width):
+    ripple_record(tmp_path, pulse=(height, width))
+    found = figures_of(run_post("ripple", tmp_path))
+    assert found["aggressor_charge_fc"] == pytest.approx(100.0, rel=0.02)
+    assert found["aggressor_peak_ua"] == pytest.approx(height * 1e6, rel=1e-3)
+
+
+def test_ripple_fails_when_the_source_does_not_reach_the_chain(tmp_path):
     ripple_record(tmp_path, toggling=False)
-    assert "last inverter" in failure_of(run_post("ripple", tmp_path))
+    assert "crossings" in failure_of(run_post("ripple", tmp_path))
 
 
 # start-up
