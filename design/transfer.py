@@ -321,7 +321,11 @@ def body(library, run_dir, blocks):
     for (corner, level), t0, run, folder in zip(points, periods, staircase, folders):
         found[(corner.name, level)] = measure(folder, corner, level, t0, run.params["dwell"])
     name = os.environ.get("TRANSFER_AS")
-    return runs.write_result(f"transfer_{name}" if name else "transfer", report(points, found, blocks, name))
+    if not name:
+        return runs.write_result("transfer", report(points, found, blocks, name))
+    corners = "" if runs.SET_NAME == "main" else f"CORNERS={runs.SET_NAME} "
+    return runs.write_result(f"transfer_{name}", report(points, found, blocks, name),
+                             command=f"TRANSFER_AS={name} {corners}make -C design transfer", script="transfer")
 
 
 # report
