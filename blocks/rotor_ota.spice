@@ -16,4 +16,14 @@ Xswap VDD VSS EN MULBP MULBN PD EQ mcswap_driver
 Xdec VDD VSS EN MULBP MULBN UPB DN state_decoder
 Xout VDD VSS UPB DN OUT output_stage
 
+* wire estimates
+Cwmulp MULP VSS 1f
+Cwmuln MULN VSS 1f
+Cwmulbp MULBP VSS 1.5f
+Cwmulbn MULBN VSS 1.5f
+Cwpd PD VSS 2f
+Cweq EQ VSS 1f
+Cwupb UPB VSS 0.5f
+Cwdn DN VSS 0.5f
+Cwout OUT VSS 1f
 .ends rotor_ota
