@@ -1,5 +1,5 @@
 * rotor_ota: digital OTA core
-.include c_element.spice
+.include body_pair.spice
 .include trip_inverter.spice
 .include equaliser.spice
 .include mcswap_driver.spice
@@ -7,8 +7,7 @@
 .include output_stage.spice
 
 .subckt rotor_ota VDD VSS EN INP INN OUT
-Xcep VDD VSS INP INN PD MULP c_element
-Xcen VDD VSS INN INP PD MULN c_element
+Xin VDD VSS EN PD INP INN MULP MULN body_pair
 Xtip VDD VSS MULP MULBP trip_inverter
 Xtin VDD VSS MULN MULBN trip_inverter
 Xeq VDD VSS EQ MULP MULN equaliser
