@@ -20,13 +20,15 @@ XMN4 XN X VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 p
 XMP5 X XN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN5 X XN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* t_D element: inverter starved by full-drive devices (gates at the rails) into an 8 fF MIM load
-* so t_D follows the output stage's I_ON over corners; pfet L 1 (132 nA) and nfet L 2 (108 nA) give
-* about 0.1 us for either edge at tt
-XMP6 d1 VSS dp VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* t_D element: inverter starved by full-drive devices (gates at the rails) into a MIM load, so t_D follows
+* the output stage's I_ON over corners; a stack of three short pfets and an nfet L 0.5 replace the pfet L 1 and
+* nfet L 2, which spread 50 times from ss to tt and gave a t_D of 2.9 us at ss
+XMP6A da VSS dp VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP6B db VSS da VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP6 d1 VSS db VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP7 dp X VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN6 d1 VDD dn VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN7 dn X VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN6 d1 VDD dn VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN7 dn X VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCD d1 VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * PD and its complement, PD drives the four switches of the two C-elements
