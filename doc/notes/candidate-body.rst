@@ -39,7 +39,7 @@ Circuit and sizes
      - diodes on INP and INN (n-well to substrate, p-well to deep n-well), and on the switch wells
      - Not in the MOSFET models. See below for the model cards
 
-The input stage's DC figures with both MUL nodes held at the trip point of the trip inverter (0.172, 0.227 and 0.257 V at ss, tt and ff) show what the pairs can do. This is a sizing aid only, since it can't show the coupling through a shared source.
+The input stage's DC figures with both MUL nodes held at the first cut's trip point (0.172, 0.227 and 0.257 V at ss, tt and ff) show what the pairs can do. This is a sizing aid only, since it can't show the coupling through a shared source.
 
 .. list-table::
    :header-rows: 1
@@ -67,12 +67,12 @@ The input stage's DC figures with both MUL nodes held at the trip point of the t
 
 The gain per element agrees with the plan's figures for a body-driven pfet (5.4, 7.6 and 2.0 to 3.4 /V). It is a third of a gate-driven pair's, so every figure that depends on G·t_ramp against the decoder's pulse loss is three times worse than it would be with gate drive.
 
-The rest of the loop was changed as far as it blocked the input stage. The trip inverter's first stage has a stack of four pfets W 0.42 L 0.35 in place of one pfet L 1, and its later stages use short pfets. In the MCswap driver the t_D element runs on a stack of three pfets L 0.35 and an nfet W 0.84 L 0.5 into a 2 um by 2 um MIM, where a pfet L 1 and an nfet L 2 gave a t_D of 2.9 us at ss. The output stage is a stack of two pfets W 2 L 0.35 and an nfet W 10 L 0.5 (about 0.3 and 0.26 uA at ss), and the decoder's DN pfet stack is 2 um wide to drive the larger nfet gate.
+The rest of the loop was changed as far as it blocked the input stage. The trip inverter's first stage has a stack of four pfets W 0.42 L 0.35 in place of one pfet L 1 and an nfet W 8 L 0.5 in place of L 0.15, which moves the trip point to 0.21, 0.27 and 0.30 V at ss, tt and ff, and its later stages use short pfets. In the MCswap driver the t_D element runs on a stack of three pfets L 0.35 and an nfet W 0.84 L 0.5 into a 2 um by 2 um MIM, where a pfet L 1 and an nfet L 2 gave a t_D of 2.9 us at ss. The output stage is a stack of two pfets W 2 L 0.35 and an nfet W 10 L 0.5 (about 0.3 and 0.26 uA at ss), and the decoder's DN pfet stack is 2 um wide to drive the larger nfet gate.
 
 Judge run
 ---------
 
-``TRANSFER_AS=body CORNERS=main DESIGN_JOBS=2 python3 transfer.py`` (design/results/transfer_body.md, blocks fingerprint 97a3542e11f4):
+``TRANSFER_AS=body CORNERS=main DESIGN_JOBS=2 python3 transfer.py`` (design/results/transfer_body.md, blocks fingerprint in that file):
 
 .. list-table::
    :header-rows: 1
@@ -86,98 +86,101 @@ Judge run
      - Min V_S - V_D (mV)
      - Supply
      - INP running / EN low
+
    * - tt 10%
      - 1.26 us
-     - 2.11 / 0.26
-     - 2.7
-     - none found
-     - 1.35
-     - 15.4
-     - 143 nA
-     - -4.2 pA / -1.2 pA
+     - 2.47 / 1.61
+     - 3.1
+     - 0 to 14.3
+     - 1.53
+     - 15.8
+     - 144 nA
+     - -3.5 pA / -1.2 pA
    * - tt 50%
      - 1.19 us
-     - 3.48 / 10.8
-     - 12.9
-     - -3.6 to 8.7
-     - 1.89
-     - 29.1
-     - 151 nA
-     - 1.3 pA / 27 fA
+     - 4.05 / 11.3
+     - 13.5
+     - 0 to 8.2
+     - 4.71
+     - 36.2
+     - 152 nA
+     - 0.7 pA / 30 fA
    * - tt 90%
-     - 1.20 us
-     - 1.70 / 12.8
-     - 15.4
-     - 0 to 6.7
-     - 2.84
-     - 53.6
-     - 149 nA
+     - 1.21 us
+     - 1.97 / 13.4
+     - 16.2
+     - 0 to 6.4
+     - 2.47
+     - 62.1
+     - 150 nA
      - 16.5 pA / 1.2 pA
    * - ss 10%
-     - 19.3 us
-     - 0.45 / 0.58
-     - 11.2
-     - -4.1 to 5.6
-     - 13.3
-     - 9.5
-     - 8.0 nA
-     - -1.2 pA / -1.1 pA
+     - 17.6 us
+     - 0.75 / 1.06
+     - 18.7
+     - -1.2 to 5.3
+     - 1.07
+     - 21.3
+     - 8.5 nA
+     - -1.1 pA / -1.1 pA
    * - ss 50%
-     - 18.7 us
-     - 0.50 / 1.64
-     - 30.7
-     - 0 to 6.0
-     - 1.69
-     - 15.8
-     - 8.4 nA
-     - 76 fA / 16 fA
+     - 17.1 us
+     - 0.65 / 1.75
+     - 30.0
+     - 0 to 6.3
+     - 1.55
+     - 14.8
+     - 8.9 nA
+     - 0.15 pA / 16 fA
    * - ss 90%
-     - 20.0 us
-     - 0.16 / 0.92
-     - 18.4
-     - -3.7 to 1.5
-     - 1.77
-     - 7.4
-     - 7.7 nA
-     - 2.4 pA / 1.1 pA
+     - 18.3 us
+     - 0.23 / 1.26
+     - 23.0
+     - -3.4 to 2.4
+     - 2.21
+     - 7.3
+     - 8.1 nA
+     - 2.6 pA / 1.1 pA
    * - ff 10%
-     - 202 ns
-     - 0.56 / 0.08
-     - 0.11
+     - 227 ns
+     - 0.64 / 0.08
+     - 0.15
      - none found
-     - 2.85
-     - 10.8
-     - 2.35 uA
-     - -61 pA / -1.3 pA
+     - inf
+     - 9.0
+     - 2.17 uA
+     - -92 pA / -1.3 pA
    * - ff 50%
-     - 195 ns
-     - 1.25 / 0.36
-     - 0.24
+     - 219 ns
+     - 1.27 / 0.20
+     - 0.28
      - none found
-     - 1.74
-     - 21.2
-     - 2.35 uA
-     - 8.5 pA / 37 fA
+     - 2.03
+     - 17.7
+     - 2.18 uA
+     - 13 pA / 34 fA
    * - ff 90%
-     - 194 ns
-     - 0.90 / 2.49
-     - 0.49
-     - none found
-     - 1.40
-     - 24.2
-     - 2.31 uA
-     - 833 pA / 1.7 pA
+     - 219 ns
+     - 0.90 / 3.41
+     - 0.75
+     - 0 to 0
+     - 1.33
+     - 26.7
+     - 2.15 uA
+     - 764 pA / 1.7 pA
 
-Three targets are met: the INP current at ff (at most 0.83 nA running, 1.7 pA with EN low), f0 at ff (5.1 MHz) and the supply current at tt (151 nA at worst). The well loading that the plan named as the candidate's main risk is therefore not the limit. The others are missed, for the reasons below.
+At ff and 90% the dead zone reads 0 because the offset (-8.7 mV) lies between two steps and both edges are found next to it. At ff 10% and 50% the output current keeps one sign over the whole staircase, so neither an offset nor a dead zone is found.
 
-The level bench at tt on this schematic (``signoff sim -j 2 signoff/rotor_follower.toml level --corner tt --samples 0 --out build/sim_level``) settles the follower within 10.1, 1.77 and 2.17 mV of the input at 10, 50 and 90% of supply with 150 pF, at 73 to 76 nW, so the follow_tt and power rows are met at tt. No other bench or corner was run on it.
+Three targets are met: the INP current at ff (at most 0.76 nA running, 1.7 pA with EN low), f0 at ff (4.6 MHz at most) and the supply current at tt (152 nA at worst). The well loading that the plan named as the candidate's main risk is therefore not the limit. The others are missed, for the reasons below.
+
+The level bench at tt on this schematic (``signoff sim -j 2 signoff/rotor_follower.toml level --corner tt --samples 0 --out build/sim_level``) settles the follower within 5.94, 1.77 and 1.48 mV of the input at 10, 50 and 90% of supply with 150 pF, at 74 to 77 nW, so the follow_tt and power rows are met at tt (the same bench with the trip nfet at L 0.15 gave 10.1, 1.77 and 2.17 mV). No other bench or corner was run on it.
 
 What limits it
 --------------
 
-**MUL overshoots the pairs' window.** The trip chain answers a rising MUL only once its nfet first stage has about 0.3 V of gate drive, and a falling MUL once the pfet stack has about 0.25 V. MUL therefore runs from about 0.1 to 0.33 V at tt and nearly from rail to rail at ss (0.02 to 0.4 V), while the body pairs need MUL between SN + 70 mV and SP − 70 mV, roughly 0.16 to 0.25 V at ss. The source of a body-driven pair follows the input by (n−1)/n, about 75 mV over 10 to 90% of supply, so the window moves with the level while the trip points don't. This gives the 7 to 24 mV headroom at ss and ff, the 19 us period at ss (each phase retraces a rail-to-rail swing at 17 to 40 mV/us), and part of the phase ratio. A first stage precharged by PD for each direction (R15) would let the chain answer within the window, and it is the next thing to build.
+**MUL overshoots the pairs' window.** The trip chain answers a rising MUL only once its nfet first stage has about 0.3 V of gate drive, and a falling MUL once the pfet stack has about 0.25 V. In free-running runs at mid-supply with the first stage's nfet at L 0.15, MUL ran from about 0.1 to 0.33 V at tt and nearly from rail to rail at ss (0.02 to 0.4 V), and the nfet L 0.5 now in place answers a rising MUL only about 35 mV sooner. Meanwhile the body pairs need MUL between SN + 70 mV and SP − 70 mV, roughly 0.16 to 0.25 V at ss. The source of a body-driven pair follows the input by (n−1)/n, about 75 mV over 10 to 90% of supply, so the window moves with the level while the trip points don't. This gives the 7 to 27 mV headroom at ss and ff, the 17 to 18 us period at ss (each phase retraces a rail-to-rail swing at 17 to 40 mV/us), and part of the phase ratio. A first stage precharged by PD for each direction (R15) would let the chain answer within the window, and it is the next thing to build.
 
-**The decoder loses the body pair's small time differences.** A correction is Δt = G·t_ramp·vD, which is about 2.5 ns/mV at tt and 0.3 ns/mV at ff (G near 5 and 2.7 /V, t_ramp about 0.5 and 0.1 us). The decoder loses one inverter delay (MULBNN) on one kind of pulse in each phase, so UP pulses pass only in the pull-down phase and DN pulses only in the pull-up phase (the per-phase charges in the table), which reads as a dead zone of 4 to 9 mV at tt and ss. At ff nothing shorter than a few ns passes and the output current is set by the stacked output pfet's off-leakage (48 nA at 10%), so no offset is found inside the steps. The per-phase loss and R29's minimum packet both call for a decoder that passes every pulse.
+**The decoder loses the body pair's small time differences.** A correction is Δt = G·t_ramp·vD, which is about 2.5 ns/mV at tt and 0.3 ns/mV at ff (G near 5 and 2.7 /V, t_ramp about 0.5 and 0.1 us). The decoder loses one inverter delay (MULBNN) on one kind of pulse in each phase, so UP pulses pass only in the pull-down phase and DN pulses only in the pull-up phase (the per-phase charges in the table), which reads as a one-sided dead zone of 2 to 14 mV at tt and ss. At ff nothing shorter than a few ns passes and the output current is set by the stacked output pfet's off-leakage (48 nA at 10%), so no offset is found inside the steps. The per-phase loss and R29's minimum packet both call for a decoder that passes every pulse.
 
 A symmetric decoder was tried (DNB = nand(MULBN, MULBPN), so both pulses end one inverter late). It made the pull-down phase pass both signs at tt, with gm- of 5 to 11 uS, but the ss transfer turned non-monotonic (−35 nA at −2 mV against −5 nA at −10 mV), and it was not kept.
 
