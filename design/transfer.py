@@ -40,12 +40,12 @@ SUPPLY_TT_MAX = 300e-9
 BASE = ["v(xota.pd)", "v(xota.mulbp)", "v(xota.mulbn)", "v(src)", "v(inp)", "i(vhold)", "i(vdd)"]
 
 # Pairs whose V_S - V_D is read, as (label, device type, source, drain, phase in which it conducts). These are
-# the direct input devices of the first cut's C-elements, each alone on its own limiter.
+# the body-driven pairs of body_pair: the pfets drain into their EN switches, the nfets straight onto MUL.
 PAIRS = (
-    ("plus pfet", "p", "v(xota.xcep.up)", "v(xota.mulp)", "up"),
-    ("minus pfet", "p", "v(xota.xcen.up)", "v(xota.muln)", "up"),
-    ("plus nfet", "n", "v(xota.xcep.down)", "v(xota.mulp)", "down"),
-    ("minus nfet", "n", "v(xota.xcen.down)", "v(xota.muln)", "down"),
+    ("plus pfet", "p", "v(xota.xin.sp)", "v(xota.xin.dpp)", "up"),
+    ("minus pfet", "p", "v(xota.xin.sp)", "v(xota.xin.dpn)", "up"),
+    ("plus nfet", "n", "v(xota.xin.sn)", "v(xota.mulp)", "down"),
+    ("minus nfet", "n", "v(xota.xin.sn)", "v(xota.muln)", "down"),
 )
 
 
