@@ -1,5 +1,6 @@
 * rotor_ota: digital OTA core
-.include c_element.spice
+.include charge_pump.spice
+.include input_stage.spice
 .include trip_inverter.spice
 .include equaliser.spice
 .include mcswap_driver.spice
@@ -7,8 +8,8 @@
 .include output_stage.spice
 
 .subckt rotor_ota VDD VSS EN INP INN OUT
-Xcep VDD VSS INP INN PD MULP c_element
-Xcen VDD VSS INN INP PD MULN c_element
+Xpump VDD VSS EN PD VB GU GD charge_pump
+Xin VDD VSS EN PD VB GU GD INP INN MULP MULN input_stage
 Xtip VDD VSS MULP MULBP trip_inverter
 Xtin VDD VSS MULN MULBN trip_inverter
 Xeq VDD VSS EQ MULP MULN equaliser
@@ -26,4 +27,7 @@ Cweq EQ VSS 1f
 Cwupb UPB VSS 0.5f
 Cwdn DN VSS 0.5f
 Cwout OUT VSS 1f
+Cwgu GU VSS 2f
+Cwgd GD VSS 2f
+Cwvb VB VSS 2f
 .ends rotor_ota
