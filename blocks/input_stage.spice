@@ -22,8 +22,8 @@ XMTU16 TU GU tu15 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.12
 
 * pull-up pair, the side whose input is higher draws less and crosses later
 * L 2 sets VSG near 0.35 V at ss, so the source stays 70 mV above MUL at 10% of supply
-XMUP MULP INP TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUN MULN INN TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUP MULP INP TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUN MULN INN TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull-down tail, on while PD is high (GD at VB - VDD)
 XMTD1 td1 GD VB VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,16 +44,16 @@ XMTD15 td15 GD td14 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 XMTD16 TD GD td15 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down pair, folded, so the lower input's device feeds its own side's mirror
-XMDP DN INP TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN DP INN TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDP DN INP TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDN DP INN TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nfet mirrors switched at their sources, so the diode node holds between pull-downs
-* diode W 8 keeps VGS low for the pair's headroom at 10% of supply
-XMNDP DP DP SP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNMP MULP DP SP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* diode W 32 keeps VGS low for the pair's headroom at 10% of supply, drawn as four fingers
+XMNDP DP DP SP VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 ad=4.64 as=6.96 pd=17.2 ps=25.7
+XMNMP MULP DP SP VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 ad=4.64 as=6.96 pd=17.2 ps=25.7
 XMNSP SP PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNDN DN DN SN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNMN MULN DN SN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNDN DN DN SN VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 ad=4.64 as=6.96 pd=17.2 ps=25.7
+XMNMN MULN DN SN VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 ad=4.64 as=6.96 pd=17.2 ps=25.7
 XMNSN SN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start currents from VDD while the pump has not lifted VB yet
