@@ -18,19 +18,16 @@ XMN6 CKU NU VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.5
 XMP7 CKD ND VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN7 CKD ND VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* doubler, 1 pF flying capacitors keep the droop near 30 mV at the tails' 30 fC a period
+* doubler, 1 pF flying capacitors keep the droop near 30 mV at the tails' 30 fC a period and the
+* restore nfets' gates under a tenth of the kick
 XCU BU CKU sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCD BD CKD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * cross-coupled nfets restore the low plate to VDD with a full VDD of gate drive
-XMNU BU BD VDD VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMND BD BU VDD VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* The LVT nfet's threshold is above VDD/2 at ss, so the cross-coupled pair alone lifts plates that start
-* at VSS only over tens of microseconds. Diode-connected pfets precharge them to about VDD - 0.1 V and are
-* cut off once a plate rises above VDD.
-XMPRU BU BU VDD VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPRD BD BD VDD VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* With the gate at VB, below 2 VDD, the nfet ends its restore in weak inversion at ss; W 16 (four fingers)
+* brings the low plate to within 40 mV of VDD in a phase, and lifts a plate that starts at VSS in under a microsecond
+XMNU BU BD VDD VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=2.32 as=3.48 pd=9.16 ps=13.74
+XMND BD BU VDD VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=2.32 as=3.48 pd=9.16 ps=13.74
 
 * output switches pass the high plate to VB, well at VB
 XMPU VB BD BU VB sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

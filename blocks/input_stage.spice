@@ -21,9 +21,11 @@ XMTU15 tu15 GU tu14 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 XMTU16 TU GU tu15 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-up pair, the side whose input is higher draws less and crosses later
-* L 2 sets VSG near 0.35 V at ss, so the source stays 70 mV above MUL at 10% of supply
-XMUP MULP INP TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUN MULN INN TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 8 L 2 (two fingers) needs about 0.33 V of VSG at ss, low enough for the tail to stay saturated at 90%
+* of supply with VB near 2 VDD - 0.1 V, and the body at VB adds about 0.1 V at 10%, which keeps the
+* source 70 mV above MUL and above the diode there
+XMUP MULP INP TU VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMUN MULN INN TU VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 * pull-down tail, on while PD is high (GD at VB - VDD)
 XMTD1 td1 GD VB VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,8 +46,8 @@ XMTD15 td15 GD td14 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 XMTD16 TD GD td15 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down pair, folded, so the lower input's device feeds its own side's mirror
-XMDP DN INP TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN DP INN TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDP DN INP TD VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMDN DP INN TD VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 * nfet mirrors switched at their sources, so the diode node holds between pull-downs
 * diode W 32 keeps VGS low for the pair's headroom at 10% of supply, drawn as four fingers
@@ -57,26 +59,19 @@ XMNMN MULN DN SN VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.5 ad=4.64 as=6.96 pd=1
 XMNSN SN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start currents from VDD while the pump has not lifted VB yet
-* Each path's second pfet is gated by the other tail's gate, which sits at VB in this phase once the pump
-* runs, so the path is cut off in normal operation and costs no gain.
-XMSUP su PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUPB MULP GD su VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUN sv PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUNB MULN GD sv VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The second pfet of each path shares its phase's tail gate, which sits at VB - VDD, so it has
+* 2 VDD - VB of drive: full drive while VB is low, near zero once the pump runs (W 1 L 1 keeps the
+* remainder under 1 nA at ff). The first pfet keeps the path to its own phase.
+XMSUP su PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSUPB MULP GU su VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSUN sv PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSUNB MULN GU sv VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDP sd PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDPB DP GU sd VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDN se PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDNB DN GU se VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* A phase must also finish while VB is still below about VDD + 0.3 V, where the pair has no headroom and
-* the cut-off paths above are already weak. Pfets L 8 from VDD (0.3 / 11 / 80 nA) carry it, a common share
-* of 12 to 30% of the tail that costs as much of the gain.
-XMWUP MULP PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWUN MULN PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDP DP PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMWDN DN PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSDP sd PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSDPB DP GD sd VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSDN se PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSDNB DN GD se VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MUL parked at VDD while EN is low, L 2 keeps the off leakage under 0.2 nA at ff
 XMKP MULP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
