@@ -21,11 +21,10 @@ XMTU15 tu15 GU tu14 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 XMTU16 TU GU tu15 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-up pair, the side whose input is higher draws less and crosses later
-* W 8 L 2 (two fingers) needs about 0.33 V of VSG at ss, low enough for the tail to stay saturated at 90%
-* of supply with VB near 2 VDD - 0.1 V, and the body at VB adds about 0.1 V at 10%, which keeps the
-* source 70 mV above MUL and above the diode there
-XMUP MULP INP TU VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XMUN MULN INN TU VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+* W 4 L 4 needs about 0.4 V of VSG at ss (0.3 V at ff with the body at VB), which keeps the source
+* above MUL at 10% of supply and still leaves the tail saturated at 90% with VB near 2 VDD - 0.05 V
+XMUP MULP INP TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUN MULN INN TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull-down tail, on while PD is high (GD at VB - VDD)
 XMTD1 td1 GD VB VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,8 +45,8 @@ XMTD15 td15 GD td14 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 XMTD16 TD GD td15 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down pair, folded, so the lower input's device feeds its own side's mirror
-XMDP DN INP TD VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XMDN DP INN TD VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMDP DN INP TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDN DP INN TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nfet mirrors switched at their sources, so the diode node holds between pull-downs
 * diode W 32 keeps VGS low for the pair's headroom at 10% of supply, drawn as four fingers
