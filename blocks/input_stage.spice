@@ -2,7 +2,7 @@
 .subckt input_stage VDD VSS EN PD VB GU GD INP INN MULP MULN
 
 * pull-up tail, on while PD is low (GU at VB - VDD)
-* sixteen minimum pfets in series keep the short device's corner spread at 1.8 / 43 / 210 nA (ss / tt / ff)
+* sixteen minimum pfets in series keep the short device's corner spread, about 2 / 45 / 210 nA (ss / tt / ff)
 XMTU1 tu1 GU VB VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTU2 tu2 GU tu1 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTU3 tu3 GU tu2 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,18 +59,20 @@ XMNSN SN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 
 * start currents from VDD while the pump has not lifted VB yet
 * The second pfet of each path shares its phase's tail gate, which sits at VB - VDD, so it has
-* 2 VDD - VB of drive: full drive while VB is low, near zero once the pump runs (W 1 L 1 keeps the
-* remainder under 1 nA at ff). The first pfet keeps the path to its own phase.
+* 2 VDD - VB of drive: full drive while VB is low, near zero once the pump runs. The first pfet keeps
+* the path to its own phase. In the DC solution the pump nodes all sit near 0.33 V at tt, which leaves
+* only 0.17 V of drive for the first phase; W 4 L 1 starts the loop within about 5 us there, and its
+* remainder at ff is about a tenth of the tail.
 XMSUP su PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUPB MULP GU su VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSUPB MULP GU su VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSUN sv PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUNB MULN GU sv VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSUNB MULN GU sv VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSDP sd PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDPB DP GD sd VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSDPB DP GD sd VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSDN se PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDNB DN GD se VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSDNB DN GD se VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MUL parked at VDD while EN is low, L 2 keeps the off leakage under 0.2 nA at ff
 XMKP MULP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
