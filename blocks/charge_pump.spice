@@ -29,12 +29,6 @@ XCD BD CKD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XMNU BU BD VDD VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=2.32 as=3.48 pd=9.16 ps=13.74
 XMND BD BU VDD VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=2.32 as=3.48 pd=9.16 ps=13.74
 
-* Off nfets that out-leak the restore pair, so the DC solution puts the plates, VB and the tail gates
-* near VSS instead of about 0.33 V (tt). The start paths in input_stage then get full drive in the first
-* phase. With the gate at VSS they carry leakage only, under 2 nA at ff.
-XMNLU BU VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 ad=4.64 as=6.96 pd=17.2 ps=25.7
-XMNLD BD VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 ad=4.64 as=6.96 pd=17.2 ps=25.7
-
 * output switches pass the high plate to VB, well at VB
 XMPU VB BD BU VB sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD VB BU BD VB sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -60,19 +60,19 @@ XMNSN SN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 * start currents from VDD while the pump has not lifted VB yet
 * The second pfet of each path shares its phase's tail gate, which sits at VB - VDD, so it has
 * 2 VDD - VB of drive: full drive while VB is low, near zero once the pump runs. The first pfet keeps
-* the path to its own phase. In the DC solution the pump nodes all sit near 0.33 V at tt, which leaves
-* only 0.17 V of drive for the first phase; W 4 L 1 starts the loop within about 5 us there, and its
-* remainder at ff is about a tenth of the tail.
+* the path to its own phase. In the DC solution VB and the tail gates sit near 0.33 V at tt, so the
+* short device is needed to start the first phase within a microsecond or two; at ff its remainder,
+* with VB about 50 mV short of 2 VDD, is a common share of about a fifth of the tail.
 XMSUP su PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUPB MULP GU su VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSUPB MULP GU su VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSUN sv PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUNB MULN GU sv VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSUNB MULN GU sv VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSDP sd PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDPB DP GD sd VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSDPB DP GD sd VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSDN se PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDNB DN GD se VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSDNB DN GD se VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * MUL parked at VDD while EN is low, L 2 keeps the off leakage under 0.2 nA at ff
 XMKP MULP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
