@@ -21,10 +21,11 @@ XMTU15 tu15 GU tu14 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 XMTU16 TU GU tu15 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-up pair, the side whose input is higher draws less and crosses later
-* W 4 L 4 needs about 0.4 V of VSG at ss (0.3 V at ff with the body at VB), which keeps the source
-* above MUL at 10% of supply and still leaves the tail saturated at 90% with VB near 2 VDD - 0.05 V
-XMUP MULP INP TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUN MULN INN TU VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W 8 L 2 (two fingers) needs about 0.33 V of VSG at ss, low enough for the tail to stay saturated at 90%
+* of supply with VB near 2 VDD - 0.1 V, and the body at VB adds about 0.1 V at 10%, which keeps the
+* source 70 mV above MUL and above the diode there
+XMUP MULP INP TU VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMUN MULN INN TU VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 * pull-down tail, on while PD is high (GD at VB - VDD)
 XMTD1 td1 GD VB VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,8 +46,8 @@ XMTD15 td15 GD td14 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.
 XMTD16 TD GD td15 VB sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down pair, folded, so the lower input's device feeds its own side's mirror
-XMDP DN INP TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDN DP INN TD VB sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDP DN INP TD VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMDN DP INN TD VB sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 
 * nfet mirrors switched at their sources, so the diode node holds between pull-downs
 * diode W 32 keeps VGS low for the pair's headroom at 10% of supply, drawn as four fingers
@@ -59,20 +60,18 @@ XMNSN SN PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.5
 
 * start currents from VDD while the pump has not lifted VB yet
 * The second pfet of each path shares its phase's tail gate, which sits at VB - VDD, so it has
-* 2 VDD - VB of drive: full drive while VB is low, near zero once the pump runs. The first pfet keeps
-* the path to its own phase. In the DC solution VB and the tail gates sit near 0.33 V at tt, so the
-* short device is needed to start the first phase within a microsecond or two; at ff its remainder,
-* with VB about 50 mV short of 2 VDD, is a common share of about a fifth of the tail.
+* 2 VDD - VB of drive: full drive while VB is low, near zero once the pump runs (W 1 L 1 keeps the
+* remainder under 1 nA at ff). The first pfet keeps the path to its own phase.
 XMSUP su PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUPB MULP GU su VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSUPB MULP GU su VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSUN sv PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSUNB MULN GU sv VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSUNB MULN GU sv VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPI PDB PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNI PDB PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSDP sd PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDPB DP GD sd VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSDPB DP GD sd VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSDN se PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSDNB DN GD se VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSDNB DN GD se VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MUL parked at VDD while EN is low, L 2 keeps the off leakage under 0.2 nA at ff
 XMKP MULP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
