@@ -42,10 +42,14 @@ BASE = ["v(xota.pd)", "v(xota.mulbp)", "v(xota.mulbn)", "v(src)", "v(inp)", "i(v
 # Pairs whose V_S - V_D is read, as (label, device type, source, drain, phase in which it conducts). These are
 # the direct input devices of the first cut's C-elements, each alone on its own limiter.
 PAIRS = (
-    ("plus pfet", "p", "v(xota.xcep.up)", "v(xota.mulp)", "up"),
-    ("minus pfet", "p", "v(xota.xcen.up)", "v(xota.muln)", "up"),
-    ("plus nfet", "n", "v(xota.xcep.down)", "v(xota.mulp)", "down"),
-    ("minus nfet", "n", "v(xota.xcen.down)", "v(xota.muln)", "down"),
+    ("plus pfet up", "p", "v(xota.xcep.up)", "v(xota.mulp)", "up"),
+    ("minus pfet up", "p", "v(xota.xcen.up)", "v(xota.muln)", "up"),
+    ("plus folded nfet up", "n", "v(xota.fn)", "v(xota.xcep.du)", "up"),
+    ("minus folded nfet up", "n", "v(xota.fn)", "v(xota.xcen.du)", "up"),
+    ("plus nfet down", "n", "v(xota.xcep.down)", "v(xota.mulp)", "down"),
+    ("minus nfet down", "n", "v(xota.xcen.down)", "v(xota.muln)", "down"),
+    ("plus folded pfet down", "p", "v(xota.fp)", "v(xota.xcep.dd)", "down"),
+    ("minus folded pfet down", "p", "v(xota.fp)", "v(xota.xcen.dd)", "down"),
 )
 
 
@@ -259,8 +263,16 @@ def measure(folder, corner, level, t0, dwell):
     middles = np.concatenate([window[1] for window in windows])
     currents = {vd: found["current"] for vd, found in steps.items()}
     gm_plus, gm_minus = branch_slopes(currents)
-    centre = offset(currents)
-    lower, upper = dead_zone(currents, gm_plus, gm_minus, centre)
+
+    # An offset beyond the steps, or a branch that turns the wrong way, leaves no dead zone to read; the
+    # report gives no figure there and the targets count it as missed.
+    try:
+        centre = offset(currents)
+        lower, upper = dead_zone(currents, gm_plus, gm_minus, centre)
+        zone = (lower - centre, upper - centre)
+    except runs.DesignError as error:
+        centre, zone = None, None
+        print(f"transfer: {corner.name} at {level:.0%}: {error}")
     up_plus, up_minus = branch_slopes({vd: found["charge_up"] for vd, found in steps.items()})
     down_plus, down_minus = branch_slopes({vd: found["charge_down"] for vd, found in steps.items()})
 
@@ -277,7 +289,7 @@ def measure(folder, corner, level, t0, dwell):
         "currents": currents,
         "gm": (gm_plus, gm_minus),
         "offset": centre,
-        "dead_zone": (lower - centre, upper - centre),
+        "dead_zone": zone,
         "t0": zero["period"],
         "supply": zero["supply"],
         "inp_running": max((found["inp"] for found in steps.values()), key=abs),
@@ -341,7 +353,9 @@ def judge(points, found):
         (found[(c.name, l)]["t0"] <= T0_SS_MAX, f"ss {l:.0%} {found[(c.name, l)]['t0'] * 1e6:.3g} us")
         for c, l in points if c.run_lengths == "ss"))
     add(f"dead zone <= {DEAD_ZONE_MAX * 1e3:g} mV (aim {DEAD_ZONE_AIM * 1e3:g})", (
-        (half_width(found[(c.name, l)]) <= DEAD_ZONE_MAX, f"{c.name} {l:.0%} {half_width(found[(c.name, l)]) * 1e3:.3g} mV")
+        (half_width(found[(c.name, l)]) <= DEAD_ZONE_MAX, f"{c.name} {l:.0%} " + (
+            "no edge inside the steps" if found[(c.name, l)]["dead_zone"] is None
+            else f"{half_width(found[(c.name, l)]) * 1e3:.3g} mV"))
         for c, l in points))
     add(f"rho <= {RHO_MAX:g} and 2 x Q/vD of the slower phase <= {GM_T0_MAX * 1e12:g} pF", (
         (rho(found[(c.name, l)]) <= RHO_MAX and slow_phase(found[(c.name, l)]) <= GM_T0_MAX,
@@ -365,6 +379,8 @@ def judge(points, found):
 
 
 def half_width(result):
+    if result["dead_zone"] is None:
+        return float("inf")
     return max(abs(edge) for edge in result["dead_zone"])
 
 
@@ -388,7 +404,6 @@ def report(points, found, blocks, name):
     for corner, level in points:
         result = found[(corner.name, level)]
         gm_plus, gm_minus = result["gm"]
-        lower, upper = result["dead_zone"]
         pair, value = min(result["headroom"].items(), key=lambda item: item[1])
         rows.append([
             corner.name, f"{level:.0%}",
@@ -398,7 +413,8 @@ def report(points, found, blocks, name):
             " / ".join(f"{2 * value * 1e12:.3g}" for value in result["phase"]["up"]),
             " / ".join(f"{2 * value * 1e12:.3g}" for value in result["phase"]["down"]),
             f"{rho(result):.3g}",
-            f"{result['offset'] * 1e3:.3g}", f"{lower * 1e3:.3g} to {upper * 1e3:.3g}",
+            "beyond the steps" if result["offset"] is None else f"{result['offset'] * 1e3:.3g}",
+            "none found" if result["dead_zone"] is None else " to ".join(f"{edge * 1e3:.3g}" for edge in result["dead_zone"]),
             runs.engineering(result["supply"], "A"), runs.engineering(result["inp_running"], "A"),
             runs.engineering(result["inp_off"], "A"), f"{value * 1e3:.3g} ({pair})",
         ])
