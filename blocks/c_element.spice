@@ -37,8 +37,8 @@ XCKU DU PD sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 XMSD DOWN PD TD VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 90% pair half, W 1 so its source stays 70 mV below MUL at ss and tt
 XMNI MUL IN DOWN VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 10% pair half, folded into the nfet mirror; L 1 ran in reverse at ff and starved ss, so L 0.35
-XMPF DD INX FP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 10% pair half, folded into the nfet mirror; L 0.5 holds DD 70 mV below FP at ss and tt (L 1 starves ss)
+XMPF DD INX FP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * mid-supply helper into the same mirror, on its own limiter (14 minimum pfets)
 XMHD DD INX hd VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLD1 mld1 PDB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
