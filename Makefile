@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: test pytest signoff layout extracted layout_png typical tables design noise mismatch_200 crossings budget plots clean
+.PHONY: test pytest signoff layout layout_png typical tables design noise mismatch_200 crossings budget plots clean
 .PHONY: model model_parameters linearity thd
 
 test: pytest signoff
@@ -15,7 +15,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
@@ -33,19 +33,13 @@ build/layout/rotor_ota.gds: layout/rotor_ota.tcl
 	@test -s $@ || { tail -20 build/layout/rotor_ota.log; exit 1; }
 	@grep "^rotor_ota:" build/layout/rotor_ota.log
 
-# the flat netlist with wiring capacitance, for the design runs
-extracted: build/extracted/rotor_ota.spice
-
-build/extracted/rotor_ota.spice: build/layout/rotor_ota.gds $(wildcard blocks/*.spice)
-	signoff extract signoff/rotor_ota.toml rotor_ota
-
 layout_png: build/layout/rotor_ota.gds
 	$(KLAYOUT_PYTHON) doc/layout_png.py
 
 # signoff sim exits 1 for a missed row as well as for a run that failed, so each
 # bench's output is read: a run line that holds no figures, or a row that was not
 # measured, means that the bench could not run.
-typical: layout
+typical:
 	@mkdir -p build/typical; missed=""; broken=""; \
 	for bench in $(BENCHES); do \
 		log=build/typical/$$bench.log; \
@@ -77,28 +71,28 @@ model_parameters:
 	python3 model/collect.py $(MODEL_RUNS)
 
 # THD of the model at 20 Hz, fitted at each corner as in CI; the stretch row is printed, not judged
-thd: layout
+thd:
 	signoff sim signoff/rotor_follower.toml thd --corner tt,ss,ff --samples 0 --out build/thd $(SIMFLAGS)
 
 # follower error on the model from 5% to 95% of supply, from model/parameters.csv
 linearity:
 	python3 model/linearity.py
 
-tables: extracted
+tables:
 	$(MAKE) -C sizing tables
 	$(MAKE) -C design tdelay
 
-design: extracted
+design:
 	$(MAKE) -C design all
 
 # long design runs outside CI
-mismatch_200: layout
+mismatch_200:
 	$(MAKE) -C design mismatch_200
 
-crossings: extracted
+crossings:
 	$(MAKE) -C design crossings
 
-noise: extracted
+noise:
 	$(MAKE) -C design noise
 
 budget:

@@ -16,30 +16,31 @@ rin src inp 100k
 cl out 0 {cload}
 xdut vdd 0 en inp out rotor_follower
 
-* hold node at the input, every inner node at one rail; inner nodes of the blocks go by
-* their names in the flat extracted netlist, where xcep.up becomes xcep_up
+* hold node at the input, every inner node of the schematic at one rail
 .ic v(out)={level*vdd}
 .ic v(xdut.xota.mulp)={preset*vdd} v(xdut.xota.muln)={preset*vdd}
 .ic v(xdut.xota.mulbp)={preset*vdd} v(xdut.xota.mulbn)={preset*vdd}
 .ic v(xdut.xota.pd)={preset*vdd} v(xdut.xota.eq)={preset*vdd}
 .ic v(xdut.xota.upb)={preset*vdd} v(xdut.xota.dn)={preset*vdd}
-.ic v(xdut.xota.xcep_up)={preset*vdd} v(xdut.xota.xcep_down)={preset*vdd}
-.ic v(xdut.xota.xcen_up)={preset*vdd} v(xdut.xota.xcen_down)={preset*vdd}
-.ic v(xdut.xota.xtip_n1)={preset*vdd} v(xdut.xota.xtip_n2)={preset*vdd}
-.ic v(xdut.xota.xtin_n1)={preset*vdd} v(xdut.xota.xtin_n2)={preset*vdd}
-.ic v(xdut.xota.xeq_eqb)={preset*vdd}
-.ic v(xdut.xota.xswap_enb)={preset*vdd} v(xdut.xota.xswap_x1)={preset*vdd}
-.ic v(xdut.xota.xswap_x2)={preset*vdd} v(xdut.xota.xswap_x)={preset*vdd}
-.ic v(xdut.xota.xswap_x3)={preset*vdd} v(xdut.xota.xswap_xn)={preset*vdd}
-.ic v(xdut.xota.xswap_d1)={preset*vdd} v(xdut.xota.xswap_dp)={preset*vdd}
-.ic v(xdut.xota.xswap_dn)={preset*vdd} v(xdut.xota.xswap_pdb)={preset*vdd}
-.ic v(xdut.xota.xswap_e1)={preset*vdd} v(xdut.xota.xswap_e2)={preset*vdd}
-.ic v(xdut.xota.xswap_e3)={preset*vdd} v(xdut.xota.xswap_e4)={preset*vdd}
-.ic v(xdut.xota.xswap_eqb)={preset*vdd}
-.ic v(xdut.xota.xdec_mulbpn)={preset*vdd} v(xdut.xota.xdec_mulbnn)={preset*vdd}
-.ic v(xdut.xota.xdec_enb)={preset*vdd} v(xdut.xota.xdec_u1)={preset*vdd}
-.ic v(xdut.xota.xdec_u2)={preset*vdd} v(xdut.xota.xdec_d1)={preset*vdd}
-.ic v(xdut.xota.xdec_d2)={preset*vdd}
+.ic v(xdut.xota.xin.enb)={preset*vdd} v(xdut.xota.xin.tp1)={preset*vdd} v(xdut.xota.xin.tp2)={preset*vdd}
+.ic v(xdut.xota.xin.tp3)={preset*vdd} v(xdut.xota.xin.tp4)={preset*vdd} v(xdut.xota.xin.tp5)={preset*vdd}
+.ic v(xdut.xota.xin.sp)={preset*vdd} v(xdut.xota.xin.dpp)={preset*vdd} v(xdut.xota.xin.dpn)={preset*vdd}
+.ic v(xdut.xota.xin.sn)={preset*vdd} v(xdut.xota.xin.tn)={preset*vdd}
+.ic v(xdut.xota.xtip.p1)={preset*vdd} v(xdut.xota.xtip.p2)={preset*vdd} v(xdut.xota.xtip.p3)={preset*vdd}
+.ic v(xdut.xota.xtip.n1)={preset*vdd} v(xdut.xota.xtip.n2)={preset*vdd}
+.ic v(xdut.xota.xtin.p1)={preset*vdd} v(xdut.xota.xtin.p2)={preset*vdd} v(xdut.xota.xtin.p3)={preset*vdd}
+.ic v(xdut.xota.xtin.n1)={preset*vdd} v(xdut.xota.xtin.n2)={preset*vdd}
+.ic v(xdut.xota.xeq.eqb)={preset*vdd}
+.ic v(xdut.xota.xswap.enb)={preset*vdd} v(xdut.xota.xswap.x1)={preset*vdd} v(xdut.xota.xswap.x2)={preset*vdd}
+.ic v(xdut.xota.xswap.x)={preset*vdd} v(xdut.xota.xswap.x3)={preset*vdd} v(xdut.xota.xswap.xn)={preset*vdd}
+.ic v(xdut.xota.xswap.da)={preset*vdd} v(xdut.xota.xswap.dp)={preset*vdd} v(xdut.xota.xswap.db)={preset*vdd}
+.ic v(xdut.xota.xswap.d1)={preset*vdd} v(xdut.xota.xswap.dn)={preset*vdd} v(xdut.xota.xswap.pdb)={preset*vdd}
+.ic v(xdut.xota.xswap.e1)={preset*vdd} v(xdut.xota.xswap.eqb)={preset*vdd} v(xdut.xota.xswap.e2)={preset*vdd}
+.ic v(xdut.xota.xswap.e3)={preset*vdd} v(xdut.xota.xswap.e4)={preset*vdd}
+.ic v(xdut.xota.xdec.mulbpn)={preset*vdd} v(xdut.xota.xdec.mulbnn)={preset*vdd} v(xdut.xota.xdec.enb)={preset*vdd}
+.ic v(xdut.xota.xdec.u1)={preset*vdd} v(xdut.xota.xdec.u2)={preset*vdd} v(xdut.xota.xdec.d1)={preset*vdd}
+.ic v(xdut.xota.xdec.d2)={preset*vdd}
+.ic v(xdut.xota.xout.po)={preset*vdd}
 
 * 280 us to show a start within 250 us, then the 70 us window for the final output
 .save v(out) v(xdut.xota.pd) v(vdd)

@@ -1,8 +1,7 @@
 # Design runs of rotor-follower (need PDK_ROOT and ngspice on PATH)
 
 PYTHON ?= python3
-EXTRACTED := ../build/extracted/rotor_ota.spice
-COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py $(EXTRACTED)
+COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
 
 SAMPLES ?= 200
 
@@ -12,12 +11,6 @@ SAMPLES ?= 200
 .NOTPARALLEL:
 
 all: tdelay slopes carried kickback pulse_loss droop chain gain noise transfer
-
-# Every run loads the loop nets with the layout's wiring, so the extraction comes first.
-tdelay slopes carried kickback pulse_loss droop chain gain noise transfer crossings: $(EXTRACTED)
-
-$(EXTRACTED): ../layout/rotor_ota.tcl $(wildcard ../blocks/*.spice)
-	$(MAKE) -C .. extracted
 
 tdelay:
 	$(PYTHON) tdelay.py
