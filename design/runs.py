@@ -518,7 +518,12 @@ def fingerprint(blocks):
 
 def netlist_note(blocks):
     wired = WIRING_MARKER in (pathlib.Path(blocks) / "rotor_ota.spice").read_text()
-    netlists = "blocks/ netlists with the layout's wiring on the loop nets" if wired else "blocks/ netlists"
+    if wired:
+        netlists = "blocks/ netlists with the layout's wiring on the loop nets"
+    elif has_wire_estimates(blocks):
+        netlists = "blocks/ netlists with their own wire estimates"
+    else:
+        netlists = "blocks/ netlists"
     return f"The figures are for the {netlists}, whose fingerprint (design/runs.py) is {fingerprint(blocks)}."
 
 
