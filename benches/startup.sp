@@ -25,7 +25,8 @@ xdut vdd 0 en inp out rotor_follower
 .ic v(xdut.xota.xin.enb)={preset*vdd} v(xdut.xota.xin.tp1)={preset*vdd} v(xdut.xota.xin.tp2)={preset*vdd}
 .ic v(xdut.xota.xin.tp3)={preset*vdd} v(xdut.xota.xin.tp4)={preset*vdd} v(xdut.xota.xin.tp5)={preset*vdd}
 .ic v(xdut.xota.xin.sp)={preset*vdd} v(xdut.xota.xin.dpp)={preset*vdd} v(xdut.xota.xin.dpn)={preset*vdd}
-.ic v(xdut.xota.xin.sn)={preset*vdd} v(xdut.xota.xin.tn)={preset*vdd}
+.ic v(xdut.xota.xin.sn)={preset*vdd} v(xdut.xota.xin.tn)={preset*vdd} v(xdut.xota.xin.pdx)={preset*vdd}
+.ic v(xdut.xota.xin.pg)={preset*vdd}
 .ic v(xdut.xota.xtip.p1)={preset*vdd} v(xdut.xota.xtip.p2)={preset*vdd} v(xdut.xota.xtip.p3)={preset*vdd}
 .ic v(xdut.xota.xtip.n1)={preset*vdd} v(xdut.xota.xtip.n2)={preset*vdd}
 .ic v(xdut.xota.xtin.p1)={preset*vdd} v(xdut.xota.xtin.p2)={preset*vdd} v(xdut.xota.xtin.p3)={preset*vdd}

@@ -14,18 +14,32 @@ XMTP4 tp4 PD tp3 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.12
 XMTP5 tp5 PD tp4 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTPE SP ENB tp5 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pull-up pair, gates at VSS, each input on its own n-well
-XMPP dpp VSS SP INP sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPN dpn VSS SP INN sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair gate driver, a buffered copy of PD
+* Each pair is turned off by its gate in the other phase. With its tail off and its gates at a rail the
+* idle pair would join MULP and MULN through its floating source and return up to 68% of the active
+* pair's differential charge. The pfet pair's 16 um2 of gate needs the W 8 nfet to fall within about
+* 0.4 us at ss.
+XMPG1 PDX PD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNG1 PDX PD VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPG2 PG PDX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNG2 PG PDX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pull-up pair, gates low in the pull-up phase, each input on its own n-well
+XMPP dpp PG SP INP sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPN dpn PG SP INN sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pull-up switches to MUL, open with EN low so that the pair's drains can be parked at VSS
-* each in its own n-well tied to its source, so there is no body effect on the drop across it
-XMCP MULP ENB dpp dpp sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMCN MULN ENB dpn dpn sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Two in series with their n-well tied to MUL, which EN low parks at VDD. A single W 16 switch with its well
+* on the pair's side forward-biased against MUL, and one with its well on MUL still leaked 0.6 uA at ff
+* with VDD across it.
+XMCP MULP ENB cp MULP sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCP2 cp ENB dpp MULP sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCN MULN ENB cn MULN sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCN2 cn ENB dpn MULN sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pull-down pair, gates at VDD, each input on its own p-well in the deep n-well
-XMNP MULP VDD SN INP sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNN MULN VDD SN INN sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-down pair, gates high in the pull-down phase, each input on its own p-well in the deep n-well
+XMNP MULP PG SN INP sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN MULN PG SN INN sky130_fd_pr__nfet_01v8_lvt W=0.42 L=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pull-down tail, on while PD and EN are high
 XMTNE SN EN tn VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -52,8 +66,8 @@ XMKB MULN EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.1218 as=0.1218 
 * The deep n-well sits at VDD, and its own junction to the substrate is left out.
 XDWP VSS INP nwell_junction area=13 perim=15
 XDWN VSS INN nwell_junction area=13 perim=15
-XDSP VSS dpp nwell_junction area=21 perim=35
-XDSN VSS dpn nwell_junction area=21 perim=35
+XDSP VSS MULP nwell_junction area=21 perim=35
+XDSN VSS MULN nwell_junction area=21 perim=35
 XDPP INP VDD pwell_junction area=8 perim=12
 XDPN INN VDD pwell_junction area=8 perim=12
 
