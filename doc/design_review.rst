@@ -256,3 +256,55 @@ The drawn first cut and the balanced revision were read against the specificatio
      - high
      - The decoder and output pass every pulse, short ones as a minimum packet, so the loop dithers by one packet.
      - transfer run's dead zone at ss; static_error row at ss
+
+Review of the rebuilt core
+--------------------------
+
+The body-driven core (blocks at commit 14c071a) was reviewed by one reviewer who had no part in the rebuild, with schematic runs in ngspice at ss, tt and ff: EN low and EN falling mid-phase, the follower resting at ff, a 20-seed offset run, the idle pair's charge with an A/B run in which the idle pair is held off, the loop at 10% and 90%, start-up from both presets, power at tt over whole periods, and 15 pF and 150 pF steps. It ran no crossings, no signoff bench and no decoder pulse-loss or kickback run, and EN came from an ideal source except in the start-up copies. S1 and S5 were then mended in blocks/body_pair.spice (commit 879f2f4); the others stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - EN low at ff and 70 C draws 1.67 uA. The pull-up switches' wells were tied to the pair's drains, which EN low parks at VSS, so their terminals on MUL forward-biased at 0.41 V and each switch carried 0.5 uA; MUL then sat at 0.44 V and the trip inverters drew 0.15 uA each.
+     - critical
+     - Switch wells tied to MUL and two switches in series. EN low at ff and 10% then draws 1.00 uA (body_pair 0.47, trip inverters 0.11 each, MCswap driver 0.21, decoder and output 0.05 each), still well above the first cut's 258 nA, because a W 16 LVT pfet with VDD across it leaks at ff. Open.
+     - supply current with EN low at ff (hand-run deck until the disabled bench has a configuration again); signoff/pending
+   * - S2
+     - The follower at ff rests far above its input (46 mV at 10%, 15 pF), because the stacked output pfet's 47 nA of off-leakage exceeds what the weak gm at ff can correct.
+     - critical
+     - Open. The S5 fix raised gm at ff 10% from 0.64/0.08 to 13/14 uS in the transfer run, but the transfer still has no offset inside the steps at ff 10% and 50%. The output's off-leakage must fall to I_ON/100.
+     - follow and static_error rows at ff; transfer run at ff
+   * - S3
+     - Hold droop with EN low at ff is 0.31 mV/us on 150 pF (47 nA of output pfet leakage at 10%).
+     - medium
+     - Open, with S2.
+     - droop with EN low at ff (hand-run deck)
+   * - S4
+     - Offset far outside 20 mV. Twenty seeds at tt give mean -6.2 mV and sigma 26.9 mV.
+     - critical
+     - Open. Offset referred to the body is the gate's times gm/gmb, so the body pairs need several times the area (architecture, candidate (a)).
+     - offset row
+   * - S5
+     - The idle pair conducts in the other phase and joins MULP and MULN through its floating source, returning 16 to 84% of the active pair's differential charge (gm at ff 10% 0.23 uS against 1.71 uS with the idle pair held off).
+     - high
+     - Each pair's gates are driven from a buffered copy of PD, so the idle pair is off.
+     - transfer run (gm per sign)
+   * - S6
+     - The pull-up pair leaves saturation at ff (V_S - V_D of 31 mV at 10% when MUL crosses the trip point).
+     - high
+     - Open. The trip chain must answer before MUL leaves the pairs' window (R15).
+     - transfer run's V_S - V_D column
+   * - S7
+     - ss is too slow: T0 of 17.6 to 18.3 us, and a 10 mV step on 150 pF at 50% has a time constant of 285 us (0.56 kHz).
+     - high
+     - Open, with S6.
+     - gbw row at ss; transfer run's T0
+
+The reviewer also checked, and found sound: power at tt over 15 to 16 whole periods (71.9, 76.1 and 74.9 nW at 10, 50 and 90%); start-up from both presets (tenth PD edge at 152 and 163 us at ss, 10.5 and 11.1 us at tt, no stuck state); EN falling mid-phase in either phase at ss and ff (UPB and DN off at once, PD low within 14 ns at ff and 0.78 us at ss, INP current with EN low about 1 pA); recovery from EN glitches at ss; 15 pF overshoot of 0.2% at ss and 0.3% at tt 90%; and the feedback sign.

@@ -1,23 +1,25 @@
 # rotor-follower
 
-rotor-follower is a rail-to-rail unity-gain buffer for SKY130 that copies a resistive-bridge midpoint onto the 150 pF hold node of a slow ADC. It runs from a 0.45 to 0.55 V rail shared with sub-threshold logic, from 0 to 70 C, and draws no bias current and needs no reference. The core is a fully digital OTA after Fully-Digital Rail-to-Rail OTA (Toledo et al., IEEE Solid-State Circuits Letters, 2020, Section II): two Muller C-elements turn the input difference into a time difference, a decoder turns that time into on-time of a tri-state push-pull output, and the MCswap loop swaps the C-elements between pull-up and pull-down so the circuit oscillates by itself and the common mode cancels. Every device is nfet_01v8_lvt or pfet_01v8_lvt. The circuits are hand-written SPICE in blocks/, one block a file.
+rotor-follower is a rail-to-rail unity-gain buffer for SKY130 that copies a resistive-bridge midpoint onto the 150 pF hold node of a slow ADC. It runs from a 0.45 to 0.55 V rail shared with sub-threshold logic, from 0 to 70 C, and draws no bias current and needs no reference. The core is a fully digital OTA after Fully-Digital Rail-to-Rail OTA (Toledo et al., IEEE Solid-State Circuits Letters, 2020, Section II): two input stages in the manner of Muller C-elements turn the input difference into a time difference, a decoder turns that time into on-time of a tri-state push-pull output, and the MCswap loop swaps the input stage between pull-up and pull-down so the circuit oscillates by itself and the common mode cancels. Every device is nfet_01v8_lvt or pfet_01v8_lvt. The circuits are hand-written SPICE in blocks/, one block a file.
+
+The input stage is body-driven (blocks/body_pair.spice). In the pull-up phase a pfet pair whose gates are driven low steers a tail of short, fully driven pfets onto MULP and MULN, with INP and INN each on its own n-well; in the pull-down phase an nfet pair with its gates driven high does the same from an nfet tail, with each input on its own p-well in deep n-well. The input only modulates currents that are set at full gate drive, so the ramps, the trip chain, t_D and the output current move together over corners. This replaced the first cut's gate-driven C-elements, whose ramps ran at half gate drive and spread 300 to 730 times from ss to ff (doc/notes/15-input-stage-choice.rst). The core is not drawn yet, so every figure below is from the schematic with estimated wire loads.
 
 ```
-                 +-----------+ MULP  +----------+ MULBP
-  INP ---------->| c_element |--+--->|   trip   |------+------------------+
-  OUT ~~~~~~~~~~>|   (Xcep)  |  |    | inverter |      |                  |
-                 +-----------+  |    +----------+   +--v-----------+   +--v------------+  UPB  +--------------+
-                      ^ PD    [equaliser]<-- EQ ----|    mcswap    |   | state_decoder |------>| output_stage |--+--> OUT
-                      |         |                   |    driver    |   |               |------>|  MPO   MNO   |  |
-                      v PD      |                   +--^-----+-----+   +--^------------+  DN   +--------------+  |
-                 +-----------+  |    +----------+      |     | PD         |                                      |
-  OUT ---------->| c_element |--+--->|   trip   |------+-----|------------+                                      |
-  INP ~~~~~~~~~~>|   (Xcen)  | MULN  | inverter | MULBN      +--> both C-elements                 hold node 15-150 pF
-                 +-----------+       +----------+                                                                |
+                 +-------------+ MULP  +----------+ MULBP
+  INP ~~~~~~~~~~>|  body_pair  |--+--->|   trip   |------+------------------+
+  (wells)        |  pfet pair  |  |    | inverter |      |                  |
+                 |  nfet pair  |  |    +----------+   +--v-----------+   +--v------------+  UPB  +--------------+
+                 |  PD tails   | [equaliser]<-- EQ ---|    mcswap    |   | state_decoder |------>| output_stage |--+--> OUT
+                 |             |  |                   |    driver    |   |               |------>|  MPO   MNO   |  |
+  OUT ~~~~~~~~~~>|             |  |    +----------+   +--^-----+-----+   +--^------------+  DN   +--------------+  |
+  (INN, wells)   |             |--+--->|   trip   |------+-----|------------+                                      |
+                 +-------------+ MULN  | inverter | MULBN      | PD                                  hold node 15-150 pF
+                        ^              +----------+            |                                                 |
+                        +--------------------------------------+                                                 |
   OUT <----------------------------------------------------------------------------------------------------------+
 ```
 
-Straight arrows are the direct input devices of each C-element and wavy ones the complementary devices, driven from the other input. EN gates the decoder and the MCswap driver.
+Wavy arrows are body (well) inputs. EN gates the input tails, the decoder and the MCswap driver.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -64,23 +66,18 @@ Two circuit slips are planted by the models configuration, each as a patch appli
 
 ## Layout
 
-rotor_ota is drawn by one Magic script, layout/rotor_ota.tcl, on the kit's device generators with every wire placed by coordinate; `make layout` writes build/layout/rotor_ota.gds, which is not committed. The two C-elements and their trip inverters are mirror images about the core's vertical axis. doc/notes/07-layout.rst describes the floorplan and the wiring.
-
-![rotor_ota layout](doc/layout.png)
-
-`signoff run signoff/rotor_ota.toml` (kind analog) checks the drawn core alone: no DRC violation in Magic's and KLayout's decks, an LVS match of 81 devices and 6 ports, a wiring capacitance of 230 fF, an area of 2092 um2 against a 3500 um2 goal, and the supply current with EN low (3.07 nA at tt, 0.026 nA at ss, 258 nA at ff, against a project limit of 500 nA). Its planted fault leaves out the via3 to the t_D element's MIM top plate, which LVS catches.
+The drawn core of the first cut (layout/rotor_ota.tcl, one Magic script on the kit's device generators, doc/notes/07-layout.rst, doc/layout.png) is kept in the tree because it is redrawn for the body-driven core next; `make layout` still builds its GDS. It no longer matches blocks/, so the models configuration simulates the schematic, and the drawn core's own configuration (kind analog, with its DRC, LVS and disabled-current row) and its planted layout fault were withdrawn until the redraw. signoff/pending lists the three.
 
 | View | Where |
 |---|---|
-| SPICE schematic | blocks/, one block a file |
-| Layout | layout/rotor_ota.tcl, built by `make layout` |
-| Extracted netlist | `make extracted` (`signoff extract signoff/rotor_ota.toml rotor_ota`), build/extracted/rotor_ota.spice |
-| Averaged model | model/rotor_ota_avg.va (Verilog-A, OpenVAF), parameters per corner in model/parameters.csv |
-| Datasheet | doc/datasheet.rst |
+| SPICE schematic | blocks/, one block a file, with estimated wire loads in rotor_ota.spice |
+| Layout | none for this core; layout/rotor_ota.tcl is the first cut's |
+| Averaged model | model/rotor_ota_avg.va (Verilog-A, OpenVAF), parameters per corner in model/parameters.csv (fitted to the first cut) |
+| Datasheet | doc/datasheet.rst (the first cut's; rewritten with the redraw) |
 
 ## Averaged model
 
-model/rotor_ota_avg.va is a Verilog-A model of rotor_ota with the core's own ports. It gives the output current averaged over whole MCswap periods: a dead zone between two input-difference edges, a branch of its own gm on each side, a tanh current limit, a supply term and an output conductance, with the edges and gm following the input level through their values at 10%, 50% and 90% of supply. The model bench of the signoff run fits these parameters on the extracted core at each corner with OUT held by a source, compares the model's gain-bandwidth on a 10 mV step at 150 pF with that of the transistors (row model_gbw), and checks the fit against the committed model/parameters.csv (project row model_parameters). To use the model, compile it with `make model` (build/model/rotor_ota_avg.osdi), load it with `pre_osdi` and give the instance a `.model` line with one corner's parameters (model.characterise.model_card writes one). doc/datasheet.rst has the equations, the parameters and the comparison.
+model/rotor_ota_avg.va is a Verilog-A model of rotor_ota with the core's own ports. It gives the output current averaged over whole MCswap periods: a dead zone between two input-difference edges, a branch of its own gm on each side, a tanh current limit, a supply term and an output conductance, with the edges and gm following the input level through their values at 10%, 50% and 90% of supply. The model bench of the signoff run fits these parameters on the core at each corner with OUT held by a source, compares the model's gain-bandwidth on a 10 mV step at 150 pF with that of the transistors (row model_gbw), and checks the fit against the committed model/parameters.csv (project row model_parameters). To use the model, compile it with `make model` (build/model/rotor_ota_avg.osdi), load it with `pre_osdi` and give the instance a `.model` line with one corner's parameters (model.characterise.model_card writes one). doc/datasheet.rst has the equations, the parameters and the comparison.
 
 ## Commands
 
@@ -96,7 +93,7 @@ Run the tests (this is what .ci/run calls after installing numpy, scipy, matplot
 
     make test
 
-`make test` runs pytest, builds the layout, prints signoff/pending and then runs `signoff run` on every configuration in signoff/ (signoff/rotor_follower.toml for the follower's rows, signoff/rotor_ota.toml for the drawn core alone). Other targets: `make tables` (gm/ID and inverter delay tables in sizing/tables/, and the t_D element's delay in design/results/tdelay.md), `make design` (all design runs, results in design/results/), `make budget` (the error and power budget), `make plots` (the datasheet plots, after a signoff run), `make layout`, `make extracted` and `make layout_png` (doc/layout.png from the built GDS). The design runs load the loop nets with the layout's extracted wiring, so they build the layout and its extraction first.
+`make test` runs pytest, prints signoff/pending and then runs `signoff run` on every configuration in signoff/ (today only signoff/rotor_follower.toml). Other targets: `make -C design transfer` (the running core's open-loop transfer at tt, ss and ff, the judge of an input stage, design/results/transfer.md), `make tables` (gm/ID and inverter delay tables in sizing/tables/), `make design` (all design runs, results in design/results/), `make budget` (the error and power budget), `make plots` (the datasheet plots, after a signoff run), `make layout` and `make layout_png` (the first cut's drawn core). The design runs use the schematic's own wire estimates.
 
 The model has three targets of its own. `make model_parameters` writes model/parameters.csv from the model bench of the last signoff run (run it after a change of the core, or the model_parameters row fails), `make linearity` runs the model from 5% to 95% of supply at each corner (model/results/linearity.md, doc/linearity.png), and `make thd` runs the thd bench at every corner. `make noise` (also part of `make design`) gives the input noise estimate in design/results/noise.md.
 
