@@ -8,8 +8,8 @@
 
 .subckt rotor_ota VDD VSS EN INP INN OUT
 Xin VDD VSS EN PD INP INN MULP MULN body_pair
-Xtip VDD VSS EN PD MULP MULBP trip_inverter
-Xtin VDD VSS EN PD MULN MULBN trip_inverter
+Xtip VDD VSS MULP MULBP trip_inverter
+Xtin VDD VSS MULN MULBN trip_inverter
 Xeq VDD VSS EQ MULP MULN equaliser
 Xswap VDD VSS EN MULBP MULBN PD EQ mcswap_driver
 Xdec VDD VSS EN MULBP MULBN UPB DN state_decoder
