@@ -188,6 +188,11 @@ MNO at 10% gives 0.30 uA at ss, but MPO at 90% gives only 0.080 uA, under the 0.
 
 Two pfets W 10 L 0.35 in series give 0.24 uA at ss and 90%, with 0.1 uA of off-leakage at ff. Wider devices carry about 40% less per um at ss in the kit's model than W 2 (two W 6 give 0.15 uA), which is why it takes W 10. We tried them with an nfet W 8 and a four-stage UPB driver (commit c6689c1, judged in full). I_max at ff rose to 43 uA and the packets at ff 10% to 150 to 250 fC, and the judge run lost what the decoder had gained: gm x T0 of 48 pF at tt 10% and 32 to 34 pF at ff, a dead zone of 2.8 mV at ff 10%, and at ss 10% and 50% a transfer whose slope changes sign, so neither an offset nor a dead zone is found. That stage was not kept. The floor and the packet limit pull I_max in opposite directions by the ratio of MPO's saturated current at ff to its 45 mV current at ss (about 175), so they can only both be met with a packet of about one gate delay.
 
+EN low
+------
+
+With EN low every node of the decoder sits at a rail (UPB high, DN low, HBE high, HLE low), so it draws only leakage. Its 68 devices leak more than the old decoder's 27, mostly through the off W 0.42 pfets at about 100 nA/um at ff. A short transient of rotor_ota with EN low, OUT and INP at mid-supply, averaged over 2 to 4 us, gives a supply current of 121 nA at tt and 2.49 uA at ff, against 111 nA and 1.66 uA on the kept core. Most of the kept core's share is not leakage: with EN low MUL is parked at VDD and the pair's drains dpp and dpn at VSS, which forward-biases the drain junctions of body_pair's switches XMCP and XMCN into their own wells (tied to dpp and dpn), and MUL then sits at 0.46 V at tt. That is a body_pair matter and was left as it is.
+
 Failures met on the way
 -----------------------
 
