@@ -191,7 +191,7 @@ Two pfets W 10 L 0.35 in series give 0.24 uA at ss and 90%, with 0.1 uA of off-l
 EN low
 ------
 
-With EN low every node of the decoder sits at a rail (UPB high, DN low, HBE high, HLE low), so it draws only leakage. Its 68 devices leak more than the old decoder's 27, mostly through the off W 0.42 pfets at about 100 nA/um at ff. A short transient of rotor_ota with EN low, OUT and INP at mid-supply, averaged over 2 to 4 us, gives a supply current of 121 nA at tt and 2.49 uA at ff, against 111 nA and 1.66 uA on the kept core. Most of the kept core's share is not leakage: with EN low MUL is parked at VDD and the pair's drains dpp and dpn at VSS, which forward-biases the drain junctions of body_pair's switches XMCP and XMCN into their own wells (tied to dpp and dpn), and MUL then sits at 0.46 V at tt. That is a body_pair matter and was left as it is.
+With EN low every node of the decoder sits at a rail (UPB high, DN low, HBE high, HLE low), so it draws only leakage. Its 68 devices leak more than the old decoder's 27, mostly through the off W 0.42 pfets at about 100 nA/um at ff. A short transient of rotor_ota with EN low, OUT and INP at mid-supply, averaged over 2 to 4 us, gives a supply current of 121 nA at tt and 2.49 uA at ff, against 111 nA and 1.66 uA on the kept core. The kept core's share looks like more than leakage. With EN low MUL should be parked at VDD, but it sits at 0.46 V at tt, and the likely path is the drain junction of body_pair's switches XMCP and XMCN, whose wells are tied to the parked-low dpp and dpn, so the junction from MUL is forward biased. This was not traced further. It is a body_pair matter and was left as it is.
 
 Failures met on the way
 -----------------------
