@@ -38,9 +38,19 @@ xdut vdd 0 en inp out rotor_follower
 .ic v(xdut.xota.xswap.d1)={preset*vdd} v(xdut.xota.xswap.dn)={preset*vdd} v(xdut.xota.xswap.pdb)={preset*vdd}
 .ic v(xdut.xota.xswap.e1)={preset*vdd} v(xdut.xota.xswap.eqb)={preset*vdd} v(xdut.xota.xswap.e2)={preset*vdd}
 .ic v(xdut.xota.xswap.e3)={preset*vdd} v(xdut.xota.xswap.e4)={preset*vdd}
-.ic v(xdut.xota.xdec.mulbpn)={preset*vdd} v(xdut.xota.xdec.mulbnn)={preset*vdd} v(xdut.xota.xdec.enb)={preset*vdd}
-.ic v(xdut.xota.xdec.u1)={preset*vdd} v(xdut.xota.xdec.u2)={preset*vdd} v(xdut.xota.xdec.d1)={preset*vdd}
-.ic v(xdut.xota.xdec.d2)={preset*vdd}
+.ic v(xdut.xota.xdec.enb)={preset*vdd} v(xdut.xota.xdec.a)={preset*vdd} v(xdut.xota.xdec.b)={preset*vdd}
+.ic v(xdut.xota.xdec.a1)={preset*vdd} v(xdut.xota.xdec.b1)={preset*vdd} v(xdut.xota.xdec.c1)={preset*vdd}
+.ic v(xdut.xota.xdec.c)={preset*vdd} v(xdut.xota.xdec.d)={preset*vdd} v(xdut.xota.xdec.d1)={preset*vdd}
+.ic v(xdut.xota.xdec.hb)={preset*vdd} v(xdut.xota.xdec.h1)={preset*vdd} v(xdut.xota.xdec.h2)={preset*vdd}
+.ic v(xdut.xota.xdec.hl)={preset*vdd} v(xdut.xota.xdec.hb1)={preset*vdd} v(xdut.xota.xdec.e1)={preset*vdd}
+.ic v(xdut.xota.xdec.hb2)={preset*vdd} v(xdut.xota.xdec.hb3)={preset*vdd} v(xdut.xota.xdec.hb4)={preset*vdd}
+.ic v(xdut.xota.xdec.hbe)={preset*vdd} v(xdut.xota.xdec.e2)={preset*vdd} v(xdut.xota.xdec.hl1)={preset*vdd}
+.ic v(xdut.xota.xdec.hl2)={preset*vdd} v(xdut.xota.xdec.hl3)={preset*vdd} v(xdut.xota.xdec.hl4)={preset*vdd}
+.ic v(xdut.xota.xdec.hle)={preset*vdd} v(xdut.xota.xdec.u2)={preset*vdd} v(xdut.xota.xdec.u1)={preset*vdd}
+.ic v(xdut.xota.xdec.v2)={preset*vdd} v(xdut.xota.xdec.v1)={preset*vdd} v(xdut.xota.xdec.u3)={preset*vdd}
+.ic v(xdut.xota.xdec.uq)={preset*vdd} v(xdut.xota.xdec.u4)={preset*vdd} v(xdut.xota.xdec.v3)={preset*vdd}
+.ic v(xdut.xota.xdec.dq)={preset*vdd} v(xdut.xota.xdec.v4)={preset*vdd} v(xdut.xota.xdec.up)={preset*vdd}
+.ic v(xdut.xota.xdec.dn1)={preset*vdd} v(xdut.xota.xdec.dn2)={preset*vdd}
 .ic v(xdut.xota.xout.po)={preset*vdd}
 
 * 280 us to show a start within 250 us, then the 70 us window for the final output
