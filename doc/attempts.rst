@@ -208,3 +208,38 @@ Each attempt was applied in blocks/trip_inverter.spice and in the layout script'
      - ``signoff run signoff/rotor_ota.toml`` ends SIGNOFF PASS (with the third-stage nfet at L 0.25 it failed nsdm.1 beside the axis). At tt: level 5.957, 0.0179 and 4.631 mV, 44.4 nW; 11.24 kHz, 6.01% at 15 pF and 0.174% at 150 pF; stability 1.59% at 90%, and no figure at 10%, where the falling 15 pF step moves the output by only 4.74 mV for 10 mV (``signoff sim signoff/rotor_follower.toml level`` and ``step --corner tt --samples 0``, on a copy of the project). The chain run, offset and ff were not run. Not kept, because the stability row loses its tt figure.
 
 The level, step and offset benches were not run for attempts 1 to 3, since none of them gives a core that passes DRC. Attempt 4 places the faster second stage, but the lower dead zone at 10% of supply grows with it.
+
+Second revision: loop times on full-drive current
+-------------------------------------------------
+
+Every attempt below is judged by the running core's open-loop transfer (``make -C design transfer``, design/transfer.py) at tt, ss and ff on the schematic with estimated wire loads, and the kept ones also by the level bench at tt (``signoff sim signoff/rotor_follower.toml level --corner tt --samples 0``). Each judge run is kept as design/results/transfer_NAME.md with its netlist fingerprint. The rows that the first cut leaves open at ss and ff are the ones these attempts aim at: gbw, overshoot, stability, static_error, psrr, follow and startup need a loop period at ss of 7 us or less to give a figure at all, and the dead zone and offset need the decoder to pass every pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Input stage (a), body-driven pairs on full-drive tails, with the trip chain, t_D element and output stage on short devices (doc/notes/12-candidate-body.rst)
+     - T0 at ss 17.1 to 18.3 us (first cut 90 to 282 us), gm at ss 0.23 to 0.75 uS, dead zone 2.4 to 14.3 mV; meets INP current and f0 at ff and supply at tt. Level bench at tt 5.94, 1.77 and 1.48 mV at 74 to 77 nW. Kept.
+   * - 2
+     - Input stage (b), boosted input rail (doc/notes/13-candidate-boost.rst)
+     - T0 at ss 16.2 to 21.8 us, supply at tt 412 to 485 nA, INP current at ff 8 to 11 nA, no start at ss from VB preset to VDD. Not kept.
+   * - 3
+     - Input stage (c), gate-driven pairs split by level (doc/notes/14-candidate-split.rst)
+     - T0 at ss 14.9 to 22.2 us, supply at tt 336 to 469 nA, 10% pairs in triode at ff. Not kept.
+   * - 4
+     - Attempt 1 with each pair's gates driven from a buffered copy of PD, so the idle pair is off, and two pull-up switches in series with their wells on MUL (findings S5 and S1)
+     - At tt gm rises from 2.47/1.61 to 5.91/5.48 uS at 10% and at ff 10% from 0.64/0.08 to 13.2/14.3 uS (CORNERS=tt,ff transfer run on commit 879f2f4). Supply with EN low at ff and 10% falls from 1.67 to 1.00 uA (hand-run deck). INP current at ff 90% rises to 3.65 nA against 3 nA. Kept.
+   * - 5
+     - Trip chain on precharged detectors, a body-tied sense nfet for a rising MUL and a short pfet for a falling one, into a set-reset latch (doc/notes/16-precharged-trip-chain.rst)
+     - T0 at ss 5.6 to 6.0 us, met, but both detectors answer as a phase starts at tt and ff, so gm falls to about 0.04 uS at tt and the level bench at tt gives 177.5 mV at 10%. Supply at tt 436 to 449 nA. Not kept.
+   * - 6
+     - State decoder on two race latches, one for each kind of phase, every pulse ending five gates after both MULB crossed (doc/notes/17-race-latch-decoder.rst)
+     - Dead zone at most 0.46 mV at 8 of 9 points (1.53 mV at tt 10%), rho within 1.5 at 4 of 9, offset found at every point, level bench at tt 0.059, 0.26 and 0.31 mV at 105 to 113 nW (on attempt 1's blocks). The minimum packet is 4 to 98 fC against 6 fC. Kept.
+   * - 7
+     - Attempt 6 with output pfets W 10 for 0.24 uA at ss with OUT at 90%, and output nfet W 8
+     - Meets the ss output floor but raises I_max at ff to 43 uA, the ff packets to 150 to 250 fC and gm x T0 at tt 10% to 48 pF. Not kept.
+
+The period at ss is the open item. Attempts 1 to 4 and 6 run at 17 to 18 us there, because the trip chain answers MUL only after it has run far past the trip point, and attempt 5, which answers at once, loses the ordering of its two detectors between ss and tt. A chain whose two answer levels keep their order over corners, without a bias or a reference, is the next step.

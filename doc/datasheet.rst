@@ -1,6 +1,10 @@
 rotor-follower datasheet
 ========================
 
+.. note::
+
+   This datasheet describes the drawn first cut (gate-driven C-elements, layout/rotor_ota.tcl), whose figures it gives. blocks/ now holds the body-driven core of the second revision, which is not drawn yet; its figures are in the README and doc/notes/15-input-stage-choice.rst, and the datasheet is rewritten with its layout and model fit.
+
 rotor-follower buffers a resistive-bridge midpoint onto the 150 pF hold node of a slow ADC. It is a unity-gain follower built around a fully digital OTA: two Muller C-elements integrate the input difference on their MUL nodes, trip inverters turn the MUL crossings into logic edges, and the time between the two crossings (Δt) becomes on-time of a tri-state push-pull output stage. The MCswap driver swaps both C-elements between pull-up and pull-down once both have crossed, so the core oscillates by itself, and the equaliser joins the MUL nodes for the t_D window before each swap so that no MUL difference carries into the next phase. There is no bias current and no reference. The core is drawn (layout/rotor_ota.tcl). Every figure below says whether it comes from the extracted netlist (capacitance only), the schematic or the averaged Verilog-A model, and names the run that made it.
 
 Pins
