@@ -31,38 +31,32 @@ Wavy arrows are body (well) inputs. EN gates the input tails, the decoder and th
 
 ## Results
 
-Figures from `signoff run signoff/rotor_follower.toml` on a clone of commit 7c58f48 (run on this machine before the closing CI run, which gives the same figures), all on the drawn core: every bench simulates the netlist that Magic extracts from layout/rotor_ota.tcl with capacitance only, and the kit cells of the benches from the kit's own layout. The model rows come from the model and thd benches, which fit the averaged Verilog-A model to the extracted core at the same corner and run it (the model bench's figures from `signoff sim signoff/rotor_follower.toml model --corner tt,ss,ff`, which is what `make model_parameters` collects). tt is 0.5 V and 27 C, ss 0.45 V and 0 C, ff 0.55 V and 70 C. A dash is a run that gave no figure; the reason is in signoff/pending. The schematic column gives the figures at tt before the core was drawn, with estimated wire loads (CI run of commit 7aaeab9).
+Figures from `signoff run signoff/rotor_follower.toml` on commit 0f8658d (run on this machine before the closing CI run), all on the schematic of the body-driven core with estimated wire loads; the kit cells of the benches (EN driver, ripple aggressor) are simulated from the kit's own layout. tt is 0.5 V and 27 C, ss 0.45 V and 0 C, ff 0.55 V and 70 C. A dash is a run that gave no figure; the reason is in signoff/pending. The last column gives the drawn first cut's figures at tt for comparison (extracted, signoff run on commit 7c58f48).
 
-| Row | Limit | tt | ss | ff | tt, schematic | Status |
+| Row | Limit | tt | ss | ff | First cut, tt | Status |
 |---|---|---|---|---|---|---|
-| gbw, 150 pF | at least 2 kHz | 11.17 kHz | - | - | 11.1 kHz | open (ss, ff) |
-| overshoot, 15 and 150 pF | at most 15% | 0.320%, 0.194% | - | 4.27% (15 pF), - | 9.09%, 0.156% | open (ss, ff) |
-| stability, 15 pF at 10% and 90% | at most 15% | 0.432%, 6.00% | - | - | 0.483%, 1.37% | open (ss, ff) |
-| static_error, 15 pF | at most 3 mV | 1.317 mV | - | - | 3.151 mV | open (ss, ff) |
-| offset, 20 samples at tt | within 20 mV | - (16 samples: mean -1.36, sigma 8.79, mean minus three sigma -27.7 mV) | | | - (19 samples: mean 2.0, sigma 15.8 mV) | open |
-| psrr, 150 pF | at least 34 dB | 45.13 dB | - | - | 45.24 dB | open (ss, ff) |
-| ripple, 150 pF | at most 2 mV | 0.0300 mV | - | 0.984 mV | 0.0242 mV | open (ss) |
-| power, tt only | at most 300 nW | 41.09 nW (worst of 10, 50, 90%) | | | 35.18 nW | met |
-| follow_tt, 150 pF | at most 20 mV | 5.317 mV (worst of 10, 50, 90%) | | | 3.186 mV | met |
-| follow, 150 pF | at most 20 mV | 5.317 mV | - | 55.8 mV at 10% | 3.186 mV | open (ss, ff) |
-| startup, presets 0 and 1 | at most 250 us | 38.73, 40.87 us | - | 28.48, 28.74 us | 26.76, 28.2 us | open (ss) |
-| model_gbw | at most 25% | 7.73% (model 11.94 kHz, transistors 11.08 kHz) | - (model 0.74 kHz) | - | | open (ss, ff) |
-| model_parameters (own row) | at most 5% | 0.0004% | 0.0003% | 0.0003% | | met |
-| thd (stretch, on the model) | at most 1% | 0.69% | 1.61% | 6.79% | | printed |
-| static_error_mismatch (own row, 5 samples) | at most 3 mV | 2.57 to 45.5 mV, one sample no figure | | | 12.4 to 32.8 mV | open |
-| psrr_mismatch (own row, 5 samples) | at least 34 dB | 16.8 to 38.1 dB | | | 18.0 to 27.9 dB | open |
+| gbw, 150 pF | at least 2 kHz | - | - | - | 11.17 kHz | open |
+| overshoot, 15 and 150 pF | at most 15% | - | - | - | 0.320%, 0.194% | open |
+| stability, 15 pF at 10% and 90% | at most 15% | - | - | - | 0.432%, 6.00% | open |
+| static_error, 15 pF | at most 3 mV | - | - | - | 1.317 mV | open |
+| offset, 20 samples at tt | within 20 mV | - (7 samples give -80.96 to 31.22 mV) | | | - (16 samples) | open |
+| psrr, 150 pF | at least 34 dB | - | - | - | 45.13 dB | open |
+| ripple, 150 pF | at most 2 mV | - | - | 9.814 mV | 0.0300 mV | open |
+| power, tt only | at most 300 nW | 154.6 nW (worst of 10, 50, 90%) | | | 41.09 nW | met |
+| follow_tt, 150 pF | at most 20 mV | 0.472 mV (worst of 10, 50, 90%) | | | 5.317 mV | met |
+| follow, 150 pF | at most 20 mV | 0.472 mV | - | 9.310 mV | 5.317 mV | open (ss) |
+| startup, presets 0 and 1 | at most 250 us | 10.98, 11.37 us | - | - | 38.73, 40.87 us | open |
+| model_gbw | at most 25% | - (model 28.43 kHz) | - (model 2.459 kHz) | - | 7.73% | open |
+| model_parameters (own row) | at most 5% | 308.8% | 228.7% | - | 0.0004% | open |
+| thd (stretch, on the model) | at most 1% | 0.80% | 0.049% | - | 0.69% | printed |
 
-The 15 pF step figures at tt move by a charge packet with small changes outside the core. Before the kit cells of the benches were extracted (same core, EN driver from the kit's SPICE netlist), the same run gave 2.23% overshoot at 15 pF, stability 32.5% at 90% of supply and a static error of 0.786 mV. One packet of the output nfet moves a 15 pF node by several millivolts at 90% of supply, so where the first packet lands decides these figures (doc/notes/08-stability-on-the-drawn-core.rst).
+Most rows give no figure, for two reasons that the design runs show. At ss the loop period is 18.6 to 20 us, so fewer than the ten periods that a bench averages fit its 70 us window; the trip chain answers MUL only after it has run far past the trip point (doc/attempts.rst, second revision, attempt 5). At tt and ff the race-latch decoder passes every pulse as a minimum packet of 7 to 98 fC against a 6 fC budget, so on 15 pF the hold node dithers by up to several millivolts and the benches' settle checks (0.05 to 0.5 mV between the halves of a window) fail. At ff the power is 2085 to 2128 nW (the power row is judged at tt only).
 
-At ff the power is 757 to 838 nW (the power row is judged at tt only). With EN low the hold node drifts by 0.1 mV per ms at tt and by up to 16 mV per ms at ff on 150 pF (design/results/droop.md). The design runs (design/results/, `make design`, the blocks with the layout's wiring lumped on the loop nets) give at tt a t_D of 111 ns (PD rising) and 158 ns (PD falling), an open-loop period of 3.58 us (about 280 kHz), a C-element slope ratio of 2.8, 1.6 and 27 at 10%, 50% and 90% of supply against a budget of 1.5, and a carried MUL fraction of 0.03 with the equaliser (0.9 without). The trip chain takes 0.3 to 1.3 us from MUL at the trip point to the MULB edge at tt (design/results/chain.md), far above its budget of t_D/3, and the input stage's gain G is 2.3 to 16.6 /V at tt and 1 to 6.3 /V at ff against 15 /V (design/results/gain.md, doc/notes/09-chain-delay-and-gain.rst). The decoder loses pulses shorter than 33 ns (raise) and 67 ns (lower) at tt, so the largest charge packet Q_max = I_max x w is 32 to 65 fC at tt and up to 143 fC at ff against a budget of 6 fC (design/results/pulse_loss.md). At ss the output devices give 16.6 nA (MPO at OUT = 90%) and 57.7 nA (MNO at OUT = 10%) against the 0.23 uA that 2 kHz needs there (design/results/tdelay.md, doc/notes/10-output-drive-and-charge-packet.rst). The kickback through a 100 kohm source shifts the output by at most 0.0001 mV at tt and ss and by 1.22 mV at ff (design/results/kickback.md). The input noise, an estimate from .noise with the input stage held at its trip point, is 0.125 mV rms at tt and mid-supply and up to 1.35 mV rms at ff, taking the worse of the two phases, above the error budget's allotment of 0.1 mV rms everywhere (`make noise`, design/results/noise.md).
+The running core's open-loop transfer (`make -C design transfer`, design/results/transfer.md) is the judge of the rebuild. The kept core meets f0 at ff (3.7 to 4.3 MHz) and the supply current at tt (247 to 277 nA) and its dead zone is at most 0.49 mV at every point but ff 10%, where the offset lies beyond the 10 mV steps. It misses gm at ss (0.15 to 1.6 uS against 2.8), gm x T0 (up to 41 pF against 24), T0 at ss (18.6 to 20 us against 7), the pairs' headroom (8.8 to 45 mV against 70) and the INP current at ff 90% (3.64 nA against 3). doc/notes/15-input-stage-choice.rst compares the three input stages that were built, and design/results/transfer.md holds every judge table, the first cut's among them.
 
-Over 200 mismatch samples at tt on the drawn core (`make mismatch_200`, design/results/mismatch_200.md) the offset has a mean of 2.01 mV and a sigma of 11.9 mV over the 134 samples that give a figure, so mean plus and minus three sigma spans -33.7 to 37.7 mV. The other 66 samples give no figure, because their loops run only 6 to 9 whole periods in the 70 us window; they are the slower samples, so the statistics leave out part of the spread. On the schematic with estimated wire loads the same run gave a sigma of 13.9 mV over 197 samples. The 20-sample offset row gives a sigma of 8.79 mV over 16 samples.
+The review of the rebuilt core (doc/design_review.rst, S1 to S7) found that EN low draws 1.67 uA at ff and that each idle pair joined the two MUL nodes; both were mended in body_pair (EN low now draws 1.00 uA at ff and 10%, hand-run deck), and the offset spread of the body-driven pairs (sigma 26.9 mV over 20 seeds) stays open.
 
-The crossings run on the drawn core (`make crossings`, design/results/crossings.md) met 12 of its 35 runs. The level bench met the follow limit at ss_high_hot and ff_high_cold, missed it at ff_low_hot (64.8 mV at 10% of supply) and ff_rc_high (52.9 mV at 10%), and gave no figure at sf, fs and ss_rc_low. At sf and fs the mcswap_driver's PD does not settle within 32 us in the block run and the level bench finds no whole period or an unsettled output, and at ss_rc_low too few periods fit in the bench, as at ss.
-
-A revised core with balanced input pairs ran the loop 13 times faster at ss but lost its gain at 10% of supply, so it was not kept (doc/notes/06-balanced-input-stage.rst, doc/attempts.rst).
-
-Two circuit slips are planted by the models configuration, each as a patch applied to a copy: the plus C-element's input pins swapped, which the follow_tt row catches, and the output nfet drawn and netlisted at W 5 in place of 2.5, which moves the fitted pull-down limit and gm to more than twice the committed values, so the model_parameters row catches it (a change of 153% to 172% at the three corners in the CI run).
+Three circuit slips are planted by the models configuration, each as a patch applied to a copy: the body pairs' input pins swapped, and one side's ramp MIM at half size, which the follow_tt row catches (450 mV and 26.88 mV at tt), and the output nfet at W 20 in place of W 10, aimed at the model_parameters row, which cannot catch it until the model is refitted (signoff/pending).
 
 ## Layout
 
@@ -93,7 +87,7 @@ Run the tests (this is what .ci/run calls after installing numpy, scipy, matplot
 
     make test
 
-`make test` runs pytest, prints signoff/pending and then runs `signoff run` on every configuration in signoff/ (today only signoff/rotor_follower.toml). Other targets: `make -C design transfer` (the running core's open-loop transfer at tt, ss and ff, the judge of an input stage, design/results/transfer.md), `make tables` (gm/ID and inverter delay tables in sizing/tables/), `make design` (all design runs, results in design/results/), `make budget` (the error and power budget), `make plots` (the datasheet plots, after a signoff run), `make layout` and `make layout_png` (the first cut's drawn core). The design runs use the schematic's own wire estimates.
+`make test` runs pytest, prints signoff/pending and then runs `signoff run` on every configuration in signoff/ (today only signoff/rotor_follower.toml). Other targets: `make -C design transfer` (the running core's open-loop transfer at tt, ss and ff, the judge of an input stage, design/results/transfer.md), `make tables` (gm/ID and inverter delay tables in sizing/tables/), `make design` (all design runs, results in design/results/), `make budget` (the error and power budget), `make plots` (the datasheet plots, after a signoff run), `make layout` and `make layout_png` (the first cut's drawn core). The design runs use the schematic's own wire estimates. Only the transfer run follows the body-driven core so far; the others, and their results in design/results/, are still the first cut's (signoff/pending, design_runs).
 
 The model has three targets of its own. `make model_parameters` writes model/parameters.csv from the model bench of the last signoff run (run it after a change of the core, or the model_parameters row fails), `make linearity` runs the model from 5% to 95% of supply at each corner (model/results/linearity.md, doc/linearity.png), and `make thd` runs the thd bench at every corner. `make noise` (also part of `make design`) gives the input noise estimate in design/results/noise.md.
 

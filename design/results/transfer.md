@@ -9,13 +9,13 @@ gm+ and gm- are the slopes of the mean output current against vD over the steps 
 
 | Target | Status | Misses |
 |---|---|---|
-| gm_avg at ss >= 2.8 uS | missed | ss 10% 0.747 uS; ss 50% 0.653 uS; ss 90% 0.227 uS |
-| gm_avg x T0 <= 24 pF | missed | ss 50% 30 pF |
-| T0 at ss <= 7 us | missed | ss 10% 17.6 us; ss 50% 17.1 us; ss 90% 18.3 us |
-| dead zone <= 1 mV (aim 0.5) | missed | tt 10% 14.3 mV; tt 50% 8.19 mV; tt 90% 6.4 mV; ss 10% 5.27 mV; ss 50% 6.26 mV; ss 90% 3.44 mV; ff 10% no edge inside the steps; ff 50% no edge inside the steps |
-| rho <= 1.5 and 2 x Q/vD of the slower phase <= 24 pF | missed | tt 10% rho 1.53, 6.33 pF; tt 50% rho 4.71, 27.8 pF; tt 90% rho 2.47, 33.4 pF; ss 10% rho 1.07, 28.3 pF; ss 50% rho 1.55, 36.2 pF; ss 90% rho 2.21, 33.3 pF; ff 10% rho inf, 0.291 pF; ff 50% rho 2.03, 0.556 pF |
-| V_S - V_D >= 70 mV at ss and ff, 10% and 90% | missed | ss 10% 21.3 mV; ss 90% 7.26 mV; ff 10% 9.01 mV; ff 90% 26.7 mV |
-| INP current <= 3 nA at ff, running and EN low | met | all points |
+| gm_avg at ss >= 2.8 uS | missed | ss 10% 1 uS; ss 50% 0.563 uS; ss 90% 0.146 uS |
+| gm_avg x T0 <= 24 pF | missed | tt 50% 31.1 pF; tt 90% 32.4 pF; ss 10% 30 pF; ss 50% 29.5 pF; ss 90% 41.1 pF; ff 90% 24.2 pF |
+| T0 at ss <= 7 us | missed | ss 10% 19 us; ss 50% 18.6 us; ss 90% 20 us |
+| dead zone <= 1 mV (aim 0.5) | missed | ff 10% no edge inside the steps |
+| rho <= 1.5 and 2 x Q/vD of the slower phase <= 24 pF | missed | tt 10% rho 1.31, 24.7 pF; tt 50% rho 1.01, 34.7 pF; tt 90% rho 1.19, 44.1 pF; ss 10% rho 1.2, 35.2 pF; ss 50% rho 1.12, 45.5 pF; ss 90% rho inf, 60.5 pF; ff 90% rho 1.33, 24.4 pF |
+| V_S - V_D >= 70 mV at ss and ff, 10% and 90% | missed | ss 10% 19.4 mV; ss 90% 8.76 mV; ff 10% 10.1 mV; ff 90% 45.5 mV |
+| INP current <= 3 nA at ff, running and EN low | missed | ff 90% 3.64 / 0.00135 nA |
 | f0 at ff <= 20 MHz | met | all points |
 | supply current at tt <= 300 nA | met | all points |
 
@@ -23,45 +23,45 @@ gm+ and gm- are the slopes of the mean output current against vD over the steps 
 
 | Corner | Level | T0 | f0 | gm+ (uS) | gm- (uS) | gm x T0 (pF) | 2Q/vD up (pF) | 2Q/vD down (pF) | rho | Offset (mV) | Dead zone (mV) | Supply | INP running | INP EN low | Min V_S - V_D (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10% | 1.26 us | 0.791 MHz | 2.47 | 1.61 | 3.12 | 0.00894 / 4.09 | 6.33 / 0.0208 | 1.53 | -5.26 | -0.000346 to 14.3 | 144 nA | -3.47 pA | -1.17 pA | 15.8 (plus pfet) |
-| tt | 50% | 1.19 us | 0.838 MHz | 4.05 | 11.3 | 13.5 | 0.497 / 27.8 | 9.51 / 0.0224 | 4.71 | -2.07 | -0.00043 to 8.19 | 152 nA | 727 fA | 30.2 fA | 36.2 (plus pfet) |
-| tt | 90% | 1.21 us | 0.829 MHz | 1.97 | 13.4 | 16.2 | 0.488 / 33.4 | 4.48 / 0.0798 | 2.47 | -2.02 | -0.000171 to 6.4 | 150 nA | 16.5 pA | 1.23 pA | 62.1 (plus nfet) |
-| ss | 10% | 17.6 us | 0.0567 MHz | 0.747 | 1.06 | 18.7 | 9.36 / 28.3 | 18 / 10.7 | 1.07 | -1.2 | -1.2 to 5.27 | 8.53 nA | -1.11 pA | -1.06 pA | 21.3 (plus pfet) |
-| ss | 50% | 17.1 us | 0.0585 MHz | 0.653 | 1.75 | 30 | 6.88 / 36.2 | 16.5 / 26.1 | 1.55 | -2 | -0.000422 to 6.26 | 8.89 nA | 147 fA | 16.3 fA | 14.8 (plus nfet) |
-| ss | 90% | 18.3 us | 0.0547 MHz | 0.227 | 1.26 | 23 | 1.46 / 33.3 | 7.15 / 14 | 2.21 | 0.0597 | -3.44 to 2.43 | 8.14 nA | 2.57 pA | 1.1 pA | 7.26 (minus nfet) |
-| ff | 10% | 227 ns | 4.4 MHz | 0.644 | 0.0778 | 0.146 | 0.0021 / -5.39e-05 | 0.291 / 0.0307 | inf | beyond the steps | none found | 2.17 uA | -92 pA | -1.34 pA | 9.01 (plus pfet) |
-| ff | 50% | 219 ns | 4.57 MHz | 1.27 | 0.197 | 0.277 | 0.00733 / 0.0501 | 0.556 / 0.0303 | 2.03 | beyond the steps | none found | 2.18 uA | 13.2 pA | 34.2 fA | 17.7 (plus pfet) |
-| ff | 90% | 219 ns | 4.57 MHz | 0.896 | 3.41 | 0.747 | 0.00708 / 1.48 | 0.396 / 0.0125 | 1.33 | -8.74 | -0.000328 to 0.000172 | 2.15 uA | 764 pA | 1.68 pA | 26.7 (plus nfet) |
+| tt | 10% | 1.32 us | 0.756 MHz | 8.31 | 13.1 | 17.4 | 8.68 / 11.6 | 14.9 / 24.7 | 1.31 | -0.378 | -0.000449 to 5.12e-05 | 258 nA | -66.3 pA | -1.2 pA | 19.7 (plus pfet) |
+| tt | 50% | 1.25 us | 0.802 MHz | 9.67 | 24.9 | 31.1 | 13.4 / 31 | 13 / 34.7 | 1.01 | -0.386 | -6.44e-05 to 0.000436 | 277 nA | 1.3 pA | -9.3 fA | 36 (plus pfet) |
+| tt | 90% | 1.26 us | 0.791 MHz | 4.36 | 25.7 | 32.4 | 7.16 / 44.1 | 5.03 / 25.9 | 1.19 | -0.143 | -1.34e-05 to 0.000487 | 247 nA | 242 pA | 1.2 pA | 62.8 (plus pfet) |
+| ss | 10% | 19 us | 0.0527 MHz | 1 | 1.58 | 30 | 24.6 / 35.2 | 17 / 30.6 | 1.2 | 0.18 | -7.7e-05 to 0.000423 | 11.5 nA | -1.48 pA | -1.08 pA | 19.4 (plus pfet) |
+| ss | 50% | 18.6 us | 0.0537 MHz | 0.563 | 1.58 | 29.5 | 10.7 / 45.5 | 13.4 / 20.4 | 1.12 | 0.233 | -3.61e-05 to 0.000464 | 12.8 nA | 388 fA | -23.1 aA | 19.8 (plus nfet) |
+| ss | 90% | 20 us | 0.0501 MHz | 0.146 | 2.06 | 41.1 | -3.63 / 60.5 | 11.2 / 28.3 | inf | 0.0598 | -0.000263 to 0.000237 | 10.8 nA | 25.2 pA | 1.08 pA | 8.76 (plus nfet) |
+| ff | 10% | 267 ns | 3.74 MHz | 19 | 42.1 | 11.2 | 3.53 / 13.6 | 7.17 / 8.84 | 1.43 | beyond the steps | none found | 4.2 uA | -2.2 nA | -1.38 pA | 10.1 (minus pfet) |
+| ff | 50% | 241 ns | 4.15 MHz | 18.2 | 62.9 | 15.2 | 4.98 / 16.4 | 4.35 / 13.7 | 1.07 | -1.58 | -0.000402 to 9.78e-05 | 4.03 uA | 78 pA | -31.5 fA | 31.9 (plus pfet) |
+| ff | 90% | 235 ns | 4.25 MHz | 6.79 | 103 | 24.2 | 2.19 / 24.4 | 1.23 / 24 | 1.33 | 0.759 | -8.82e-05 to 0.000412 | 3.94 uA | 3.64 nA | 1.35 pA | 45.5 (plus pfet) |
 
 ## Output current (nA) against vD (mV)
 
 | Corner | Level | -10 | -5 | -2 | -1 | +0 | +1 | +2 | +5 | +10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10% | -11.45 | 0.6298 | 0.676 | 0.71 | 0.7683 | 0.9274 | 1.31 | 5.234 | 20.51 |
-| tt | 50% | -88.46 | -22.06 | 0.5585 | 0.582 | 0.6695 | 0.99 | 1.989 | 11.59 | 34.02 |
-| tt | 90% | -106.4 | -36.96 | 0.2459 | 0.2681 | 0.3172 | 0.5801 | 1.598 | 7.531 | 17.36 |
-| ss | 10% | -8.735 | -4.6 | -0.02883 | 0.007274 | 0.01018 | 0.04731 | 0.5119 | 2.624 | 6.467 |
-| ss | 50% | -14.36 | -7.389 | 0.003889 | 0.003961 | 0.005176 | 0.1007 | 0.7214 | 2.478 | 5.914 |
-| ss | 90% | -10.2 | -4.695 | -0.002473 | -0.002437 | -0.001262 | 0.0199 | 0.1578 | 0.8786 | 1.979 |
-| ff | 10% | 47.78 | 48.1 | 48.42 | 48.59 | 48.73 | 48.97 | 49.21 | 50.34 | 54.24 |
-| ff | 50% | 39.65 | 40.8 | 41.2 | 41.39 | 41.6 | 41.93 | 42.26 | 44.12 | 52.09 |
-| ff | 90% | -6.318 | 18.85 | 19.48 | 19.59 | 19.73 | 19.92 | 20.15 | 21.52 | 27.12 |
+| tt | 10% | -158.8 | -103.1 | -52.01 | -37.74 | 22.94 | 81.19 | 103.2 | 142.1 | 171.8 |
+| tt | 50% | -279.3 | -178.9 | -75.55 | -54.04 | 34.04 | 77.55 | 92.63 | 125 | 170.5 |
+| tt | 90% | -342.4 | -220.8 | -135.9 | -59.24 | 9.924 | 31.85 | 34.51 | 49.77 | 69.75 |
+| ss | 10% | -22.99 | -13.53 | -10.63 | -12.56 | -3.821 | 17.4 | 7.249 | 14.65 | 15.92 |
+| ss | 50% | -29.71 | -20.1 | -17.35 | -11 | -3.723 | 12.25 | 8.494 | 11.71 | 13.23 |
+| ss | 90% | -30.44 | -19.19 | -14.12 | -31.57 | -0.2935 | 4.618 | 6.586 | 6.514 | 7.672 |
+| ff | 10% | 26.53 | 210.3 | 367.8 | 455.3 | 504.5 | 531.3 | 555.8 | 622.3 | 709.1 |
+| ff | 50% | -565.4 | -236 | -64.62 | 87.46 | 279 | 367 | 420.6 | 488.7 | 568.4 |
+| ff | 90% | -1225 | -589.6 | -425.2 | -358.6 | -251.6 | 80.08 | 117.3 | 144.6 | 172.7 |
 
 ## Smallest V_S - V_D (mV) of each pair device
 
 | Corner | Level | plus pfet | minus pfet | plus nfet | minus nfet |
 |---|---|---|---|---|---|
-| tt | 10% | 15.8 | 16.9 | 146 | 147 |
-| tt | 50% | 36.2 | 37.1 | 104 | 104 |
-| tt | 90% | 64.3 | 65.5 | 62.1 | 62.8 |
-| ss | 10% | 21.3 | 22.1 | 43.6 | 43.5 |
-| ss | 50% | 52.1 | 53.3 | 14.8 | 15.5 |
-| ss | 90% | 90.8 | 92.4 | 7.37 | 7.26 |
-| ff | 10% | 9.01 | 9.68 | 91.2 | 91.5 |
-| ff | 50% | 17.7 | 18.3 | 57.9 | 58.6 |
-| ff | 90% | 31.7 | 32.5 | 26.7 | 27.4 |
+| tt | 10% | 19.7 | 20.5 | 143 | 147 |
+| tt | 50% | 36 | 37.7 | 104 | 108 |
+| tt | 90% | 62.8 | 64.9 | 64 | 67.1 |
+| ss | 10% | 19.4 | 20.1 | 50.7 | 51.4 |
+| ss | 50% | 48.2 | 50.5 | 19.8 | 20 |
+| ss | 90% | 86.5 | 89.2 | 8.76 | 8.99 |
+| ff | 10% | 17.5 | 10.1 | 185 | 195 |
+| ff | 50% | 31.9 | 32.4 | 153 | 162 |
+| ff | 90% | 45.5 | 46.8 | 115 | 123 |
 
-The figures are for the blocks/ netlists, whose fingerprint (design/runs.py) is 887541bf96df.
+The figures are for the blocks/ netlists with their own wire estimates, whose fingerprint (design/runs.py) is 159127a13d19.
 
 
 ## Open-loop transfer (body)
@@ -192,6 +192,70 @@ gm+ and gm- are the slopes of the mean output current against vD over the steps 
 
 The figures are for the blocks/ netlists, whose fingerprint (design/runs.py) is ae5a1cf0722a.
 
+## Open-loop transfer (dec)
+
+rotor_ota runs free with OUT held by a source at 10, 50 and 90% of supply and INP driven through 100 kohm from OUT + vD, vD stepping through +0, +1, -1, +2, -2, +5, -5, +10, -10 mV. Each step is held for 10 periods of the T0 that a first run at vD = 0 finds (with 30% margin), and the whole PD periods after the first 2 are averaged. EN falls after the last step and the INP current is read over the last half of a further step.
+
+gm+ and gm- are the slopes of the mean output current against vD over the steps of each sign at 2 mV and beyond. A correction moves OUT by gm x vD x T0/(2 C_L), so gm x T0 <= 24 pF bounds r at 0.8 on 15 pF. 2Q/vD is the same figure for one kind of phase alone, from the output charge in that phase (vD > 0 / vD < 0); the slower phase must meet 24 pF by itself, and rho is the square root of the ratio of the two phases' charges. The offset is vD at zero current, and the dead zone is the band around it where the current is below half of gm x (vD - offset), on the current interpolated between steps, so it is resolved only to the step spacing near the offset. Min V_S - V_D is the smallest source to drain voltage of any pair device from the PD edge that starts its phase to the later MULB crossing.
+
+### Targets
+
+| Target | Status | Misses |
+|---|---|---|
+| gm_avg at ss >= 2.8 uS | missed | ss 10% 0.563 uS; ss 50% 0.613 uS; ss 90% 0.0582 uS |
+| gm_avg x T0 <= 24 pF | missed | tt 90% 24 pF; ss 90% 27.4 pF |
+| T0 at ss <= 7 us | missed | ss 10% 17.6 us; ss 50% 17.1 us; ss 90% 18.3 us |
+| dead zone <= 1 mV (aim 0.5) | missed | tt 10% 1.53 mV |
+| rho <= 1.5 and 2 x Q/vD of the slower phase <= 24 pF | missed | tt 10% rho 1.67, 17.8 pF; tt 50% rho 1.15, 24.5 pF; tt 90% rho 1.11, 29.7 pF; ss 10% rho 1.06, 24.6 pF; ss 50% rho 1.09, 34.2 pF; ss 90% rho inf, 29.9 pF; ff 10% rho 1.77, 13.6 pF; ff 50% rho 1.78, 21.4 pF; ff 90% rho 1.53, 20.4 pF |
+| V_S - V_D >= 70 mV at ss and ff, 10% and 90% | missed | ss 10% 21.2 mV; ss 90% 7.14 mV; ff 10% 9.12 mV; ff 90% 27 mV |
+| INP current <= 3 nA at ff, running and EN low | met | all points |
+| f0 at ff <= 20 MHz | met | all points |
+| supply current at tt <= 300 nA | met | all points |
+
+### Figures
+
+| Corner | Level | T0 | f0 | gm+ (uS) | gm- (uS) | gm x T0 (pF) | 2Q/vD up (pF) | 2Q/vD down (pF) | rho | Offset (mV) | Dead zone (mV) | Supply | INP running | INP EN low | Min V_S - V_D (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10% | 1.26 us | 0.793 MHz | 7 | 11 | 13.8 | 4.86 / 10.5 | 13.5 / 17.8 | 1.67 | 0.204 | -1.53 to 2.6e-05 | 194 nA | -3.51 pA | -1.17 pA | 14.5 (plus pfet) |
+| tt | 50% | 1.19 us | 0.84 MHz | 7.64 | 18.9 | 22.5 | 11.2 / 24.5 | 8.43 / 22.7 | 1.15 | 0.685 | -4.2e-05 to 0.000458 | 201 nA | 756 fA | 27.4 fA | 36.1 (plus pfet) |
+| tt | 90% | 1.21 us | 0.83 MHz | 3.13 | 19.9 | 24 | 4.54 / 29.7 | 3.72 / 21.5 | 1.11 | 0.769 | -0.00022 to 0.00028 | 196 nA | 16.7 pA | 1.23 pA | 61.6 (plus nfet) |
+| ss | 10% | 17.6 us | 0.0568 MHz | 0.563 | 1.15 | 20.3 | 11.5 / 24.6 | 10.3 / 18.9 | 1.06 | -0.025 | -4.22e-05 to 0.000458 | 10.4 nA | -1.13 pA | -1.06 pA | 21.2 (plus pfet) |
+| ss | 50% | 17.1 us | 0.0585 MHz | 0.613 | 1.33 | 22.7 | 12.4 / 34.2 | 10.5 / 15 | 1.09 | -0.0467 | -0.000259 to 0.000241 | 12.5 nA | 148 fA | 20 fA | 15.3 (plus nfet) |
+| ss | 90% | 18.3 us | 0.0548 MHz | 0.0582 | 1.5 | 27.4 | 4.4 / 27.9 | -1.64 / 29.9 | inf | -0.0171 | -0.000446 to 5.4e-05 | 9.94 nA | 2.63 pA | 1.1 pA | 7.14 (plus nfet) |
+| ff | 10% | 227 ns | 4.41 MHz | 31.7 | 53.6 | 12.2 | 3.5 / 10.7 | 11 / 13.6 | 1.77 | -2.17 | -0.000421 to 7.91e-05 | 3.43 uA | -83.7 pA | -1.33 pA | 9.12 (plus pfet) |
+| ff | 50% | 219 ns | 4.57 MHz | 29.3 | 79.4 | 17.4 | 3.13 / 13.6 | 9.91 / 21.4 | 1.78 | -0.906 | -5.1e-05 to 0.000449 | 3.44 uA | 14 pA | 36.4 fA | 17.5 (plus pfet) |
+| ff | 90% | 219 ns | 4.57 MHz | 9.71 | 89.4 | 19.5 | 1.31 / 19.3 | 3.06 / 20.4 | 1.53 | -0.0707 | -0.000336 to 0.000164 | 3.41 uA | 775 pA | 1.68 pA | 27 (plus nfet) |
+
+### Output current (nA) against vD (mV)
+
+| Corner | Level | -10 | -5 | -2 | -1 | +0 | +1 | +2 | +5 | +10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10% | -117.5 | -86.16 | -25.56 | -0.1485 | -9.991 | 38.87 | 74.45 | 107.5 | 132.3 |
+| tt | 50% | -239.2 | -162.1 | -85.26 | -109.3 | -97.77 | 44.95 | 86.12 | 107.1 | 146.9 |
+| tt | 90% | -285.7 | -199.2 | -123.9 | -53.92 | -80.69 | 24.21 | 34.63 | 45.23 | 59.89 |
+| ss | 10% | -18.18 | -22.81 | -7.067 | -20.81 | 0.5327 | 9.509 | 8.851 | 13.21 | 13.76 |
+| ss | 50% | -24.99 | -18.82 | -14.29 | -41.29 | 2.025 | 4.428 | 6.584 | 11.06 | 11.89 |
+| ss | 90% | -26.5 | -38.41 | -10.99 | -17.48 | 0.3033 | 2.715 | 4.709 | 3.495 | 4.961 |
+| ff | 10% | -432.3 | -274.4 | 16.6 | 47.07 | 47.16 | 173.9 | 187.4 | 360.4 | 453.1 |
+| ff | 50% | -1032 | -744.9 | -375.8 | -4.14 | 40.11 | 162.5 | 178.3 | 350.7 | 425.9 |
+| ff | 90% | -1360 | -1004 | -628.7 | -250 | 19.01 | 58.81 | 69.72 | 123.7 | 151.2 |
+
+### Smallest V_S - V_D (mV) of each pair device
+
+| Corner | Level | plus pfet | minus pfet | plus nfet | minus nfet |
+|---|---|---|---|---|---|
+| tt | 10% | 14.5 | 16.1 | 145 | 147 |
+| tt | 50% | 36.1 | 37 | 103 | 105 |
+| tt | 90% | 63.9 | 65.9 | 61.6 | 63.4 |
+| ss | 10% | 21.2 | 22.4 | 41.8 | 43.8 |
+| ss | 50% | 51.2 | 54.1 | 15.3 | 15.6 |
+| ss | 90% | 91.2 | 92.4 | 7.14 | 7.31 |
+| ff | 10% | 9.12 | 9.42 | 91.6 | 91.7 |
+| ff | 50% | 17.5 | 18 | 57.8 | 58.5 |
+| ff | 90% | 31.5 | 33.4 | 27 | 27.4 |
+
+The figures are for the blocks/ netlists, whose fingerprint (design/runs.py) is 4f1379619bb0.
+
 ## Open-loop transfer (first cut)
 
 rotor_ota runs free with OUT held by a source at 10, 50 and 90% of supply and INP driven through 100 kohm from OUT + vD, vD stepping through +0, +1, -1, +2, -2, +5, -5, +10, -10 mV. Each step is held for 10 periods of the T0 that a first run at vD = 0 finds (with 30% margin), and the whole PD periods after the first 2 are averaged. EN falls after the last step and the INP current is read over the last half of a further step.
@@ -319,3 +383,67 @@ gm+ and gm- are the slopes of the mean output current against vD over the steps 
 | ff | 90% | 68.7 | 69 | 187 | 187 | 71 | 76.1 | 98.8 | 96.1 |
 
 The figures are for the blocks/ netlists, whose fingerprint (design/runs.py) is 879dc2ef84c0.
+
+## Open-loop transfer (trip)
+
+rotor_ota runs free with OUT held by a source at 10, 50 and 90% of supply and INP driven through 100 kohm from OUT + vD, vD stepping through +0, +1, -1, +2, -2, +5, -5, +10, -10 mV. Each step is held for 10 periods of the T0 that a first run at vD = 0 finds (with 30% margin), and the whole PD periods after the first 2 are averaged. EN falls after the last step and the INP current is read over the last half of a further step.
+
+gm+ and gm- are the slopes of the mean output current against vD over the steps of each sign at 2 mV and beyond. A correction moves OUT by gm x vD x T0/(2 C_L), so gm x T0 <= 24 pF bounds r at 0.8 on 15 pF. 2Q/vD is the same figure for one kind of phase alone, from the output charge in that phase (vD > 0 / vD < 0); the slower phase must meet 24 pF by itself, and rho is the square root of the ratio of the two phases' charges. The offset is vD at zero current, and the dead zone is the band around it where the current is below half of gm x (vD - offset), on the current interpolated between steps, so it is resolved only to the step spacing near the offset. Min V_S - V_D is the smallest source to drain voltage of any pair device from the PD edge that starts its phase to the later MULB crossing.
+
+### Targets
+
+| Target | Status | Misses |
+|---|---|---|
+| gm_avg at ss >= 2.8 uS | missed | ss 10% 1.36 uS; ss 90% 1.58 uS |
+| gm_avg x T0 <= 24 pF | missed | ss 50% 37.8 pF; ss 90% 45.3 pF |
+| T0 at ss <= 7 us | met | all points |
+| dead zone <= 1 mV (aim 0.5) | missed | tt 10% no edge inside the steps; tt 50% no edge inside the steps; tt 90% no edge inside the steps; ss 10% 5.36 mV; ss 50% 1.55 mV; ss 90% 2.09 mV; ff 10% no edge inside the steps; ff 50% no edge inside the steps; ff 90% no edge inside the steps |
+| rho <= 1.5 and 2 x Q/vD of the slower phase <= 24 pF | missed | tt 10% rho inf, 0.034 pF; tt 50% rho 8.11, 0.0774 pF; tt 90% rho 6.85, 0.0782 pF; ss 10% rho 14.1, 21.9 pF; ss 50% rho 1.26, 62.9 pF; ss 90% rho 1.38, 81.6 pF; ff 10% rho inf, 8.63e-05 pF; ff 50% rho 1.53, 0.000885 pF; ff 90% rho inf, 0.000534 pF |
+| V_S - V_D >= 70 mV at ss and ff, 10% and 90% | missed | ss 10% 9.98 mV; ss 90% 21.6 mV; ff 10% 2.91 mV; ff 90% 11.7 mV |
+| INP current <= 3 nA at ff, running and EN low | met | all points |
+| f0 at ff <= 20 MHz | met | all points |
+| supply current at tt <= 300 nA | missed | tt 10% 436 nA; tt 50% 449 nA; tt 90% 446 nA |
+
+### Figures
+
+| Corner | Level | T0 | f0 | gm+ (uS) | gm- (uS) | gm x T0 (pF) | 2Q/vD up (pF) | 2Q/vD down (pF) | rho | Offset (mV) | Dead zone (mV) | Supply | INP running | INP EN low | Min V_S - V_D (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10% | 306 ns | 3.26 MHz | 0.0537 | 0.0354 | 0.0165 | -0.001 / -0.00109 | 0.034 / 0.0229 | inf | beyond the steps | none found | 436 nA | -51.7 pA | -1.17 pA | 2.27 (plus pfet) |
+| tt | 50% | 299 ns | 3.34 MHz | 0.13 | 0.0587 | 0.0389 | 0.000526 / 0.000536 | 0.0774 / 0.0346 | 8.11 | beyond the steps | none found | 449 nA | 14.5 pA | 25.8 fA | 7.36 (plus pfet) |
+| tt | 90% | 301 ns | 3.32 MHz | 0.13 | 0.0387 | 0.039 | 0.000483 / 0.000693 | 0.0782 / 0.0227 | 6.85 | beyond the steps | none found | 446 nA | 29.3 pA | 1.23 pA | 20.4 (plus pfet) |
+| ss | 10% | 5.64 us | 0.177 MHz | 1.36 | 1.81 | 10.2 | 2.6 / 21.9 | 14.3 / 0.013 | 14.1 | -2 | -5.84e-05 to 5.36 | 20.3 nA | -1.32 pA | -1.06 pA | 9.98 (plus pfet) |
+| ss | 50% | 5.85 us | 0.171 MHz | 3.02 | 6.46 | 37.8 | 26.4 / 62.9 | 16.8 / 27.4 | 1.26 | -0.154 | -1.44 to 1.55 | 20 nA | -1.18 pA | 20 fA | 35.3 (plus pfet) |
+| ss | 90% | 5.98 us | 0.167 MHz | 1.58 | 7.57 | 45.3 | 14.9 / 81.6 | 7.86 / 27.1 | 1.38 | -0.0223 | -1.54 to 2.09 | 19.3 nA | 1.29 pA | 1.1 pA | 21.6 (plus nfet) |
+| ff | 10% | 60.8 ns | 16.4 MHz | -0.00312 | -0.00709 | -0.00019 | -0.000398 / -0.000506 | 8.63e-05 / -0.000284 | inf | beyond the steps | none found | 4.08 uA | -1.66 nA | -1.39 pA | 2.91 (plus pfet) |
+| ff | 50% | 61.5 ns | 16.2 MHz | 0.00852 | 0.00653 | 0.000524 | 0.00041 / 0.000299 | 0.000885 / 0.000697 | 1.53 | beyond the steps | none found | 4.05 uA | -436 pA | 38.6 fA | 7.69 (plus pfet) |
+| ff | 90% | 62.9 ns | 15.9 MHz | -0.00272 | 0.000427 | 2.68e-05 | 0.000375 / 0.000534 | -0.000462 / -0.000245 | inf | beyond the steps | none found | 3.98 uA | 617 pA | 1.69 pA | 11.7 (plus nfet) |
+
+### Output current (nA) against vD (mV)
+
+| Corner | Level | -10 | -5 | -2 | -1 | +0 | +1 | +2 | +5 | +10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10% | 1.739 | 1.908 | 2.024 | 2.065 | 2.232 | 2.152 | 2.198 | 2.344 | 2.625 |
+| tt | 50% | 1.279 | 1.546 | 1.754 | 1.833 | 1.885 | 2.007 | 2.104 | 2.432 | 3.134 |
+| tt | 90% | 0.5073 | 0.6716 | 0.8226 | 0.8844 | 0.913 | 1.029 | 1.113 | 1.417 | 2.136 |
+| ss | 10% | -14.48 | -5.659 | 0.006499 | 0.008705 | 0.019 | 0.1697 | 1.059 | 6.81 | 12.23 |
+| ss | 50% | -59.03 | -24.69 | -7.758 | -0.07707 | 0.01401 | 1.103 | 4.246 | 14.78 | 28.66 |
+| ss | 90% | -70.43 | -30.86 | -10.17 | -0.1876 | 0.004283 | 0.3786 | 1.509 | 7.543 | 14.31 |
+| ff | 10% | 62.04 | 62 | 61.98 | 61.99 | 64.79 | 62.25 | 61.96 | 61.95 | 61.93 |
+| ff | 50% | 52.35 | 52.38 | 52.4 | 52.41 | 53.22 | 52.5 | 52.43 | 52.46 | 52.5 |
+| ff | 90% | 24.67 | 24.68 | 24.68 | 24.68 | 24.73 | 24.68 | 24.67 | 24.67 | 24.65 |
+
+### Smallest V_S - V_D (mV) of each pair device
+
+| Corner | Level | plus pfet | minus pfet | plus nfet | minus nfet |
+|---|---|---|---|---|---|
+| tt | 10% | 2.27 | 2.46 | 136 | 136 |
+| tt | 50% | 7.36 | 7.68 | 99.7 | 99.7 |
+| tt | 90% | 20.4 | 20.4 | 53.7 | 53.7 |
+| ss | 10% | 9.98 | 10.9 | 113 | 114 |
+| ss | 50% | 35.3 | 36.8 | 66.9 | 68.2 |
+| ss | 90% | 70.5 | 72.1 | 21.6 | 23.1 |
+| ff | 10% | 2.91 | 3.15 | 60.7 | 60.8 |
+| ff | 50% | 7.69 | 7.92 | 36.4 | 36.6 |
+| ff | 90% | 17 | 17.6 | 11.7 | 11.8 |
+
+The figures are for the blocks/ netlists, whose fingerprint (design/runs.py) is 99aff14d34cb.
