@@ -255,8 +255,6 @@ def measure(folder, corner, level, t0, dwell):
         found = segment(data, corner.vdd, index * dwell, (index + 1) * dwell, t0)
         steps[step * 1e-3] = found
         windows.append(found["windows"])
-    rises = np.concatenate([window[0] for window in windows])
-    middles = np.concatenate([window[1] for window in windows])
     currents = {vd: found["current"] for vd, found in steps.items()}
     gm_plus, gm_minus = branch_slopes(currents)
 
@@ -277,9 +275,6 @@ def measure(folder, corner, level, t0, dwell):
     if np.count_nonzero(off) < 2:
         raise runs.DesignError(f"{folder}: too few points with EN low")
     inp_off = float(np.mean((data["v(src)"][off] - data["v(inp)"][off]) / 100e3))
-    pairs = {}
-    for label, found in headroom_by_segment(data, corner.vdd, windows).items():
-        pairs[label] = found
     zero = steps[0.0]
     return {
         "currents": currents,
@@ -291,10 +286,7 @@ def measure(folder, corner, level, t0, dwell):
         "inp_running": max((found["inp"] for found in steps.values()), key=abs),
         "inp_off": inp_off,
         "phase": {"up": (up_plus, up_minus), "down": (down_plus, down_minus)},
-        "headroom": pairs,
-        "first_t0": t0,
-        "rises": rises,
-        "middles": middles,
+        "headroom": headroom_by_segment(data, corner.vdd, windows),
     }
 
 
