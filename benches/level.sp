@@ -3,6 +3,10 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.5 cload=150p level=0.5
 
+* maximum time step, chosen per corner, which the supply tells apart
+.param maxstep={vdd < 0.475 ? 5n : (vdd < 0.525 ? 2.5n : 1.25n)}
+.csparam maxstep={maxstep}
+
 * supply
 * vcore reads the follower's own current, so the EN inverter's leakage stays out of power_nw.
 vdd vdd 0 {vdd}
@@ -27,7 +31,7 @@ xdut vdd_core 0 en inp out rotor_follower
 .save v(out) v(src) v(xdut.xota.pd) v(vdd) i(vcore)
 .control
 set num_threads=1
-tran 10n 500u 0 10n
+tran $&maxstep 500u 0 $&maxstep
 set wr_singlescale
 set wr_vecnames
 wrdata level.dat v(out) v(src) v(xdut.xota.pd) v(vdd) i(vcore)

@@ -3,6 +3,10 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.5 cload=150p level=0.5
 
+* maximum time step, chosen per corner, which the supply tells apart
+.param maxstep={vdd < 0.475 ? 5n : (vdd < 0.525 ? 2.5n : 1.25n)}
+.csparam maxstep={maxstep}
+
 * shared supply behind 10 ohm
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
@@ -41,9 +45,14 @@ xinv8 a7 0 0 vchain vchain a8 sky130_fd_sc_hd__inv_4
 .save v(out) v(xdut.xota.pd) v(vdd) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) i(vaggressor)
 .control
 set num_threads=1
-tran 10n 300u 0 10n
+tran $&maxstep 300u 0 $&maxstep
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(out) v(xdut.xota.pd) v(vdd) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(a8) i(vaggressor)
+
+* the same run at half the maximum step, whose ripple must agree within a tenth of the limit
+let halfstep = maxstep / 2
+tran $&halfstep 300u 0 $&halfstep
+wrdata ripple_half.dat v(out) v(xdut.xota.pd) v(vdd)
 .endc
 .end

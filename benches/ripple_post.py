@@ -59,9 +59,17 @@ def aggressor_pulses(t, current, t_start, t_stop, frequency=TOGGLE_HZ):
     return float(np.mean(means)) / frequency, float(np.median(peaks))
 
 
+def settled_ripple(data, t_start):
+    """Peak-to-peak of OUT from t_start to the end, once the output has settled over that window."""
+    t, out = data["time"], data["v(out)"]
+    threshold = 0.5 * common.supply_level(data)
+    common.settled_mean(t, out, data["v(xdut.xota.pd)"], threshold, t[-1], TOLERANCE)
+    return measure.peak_to_peak(t, out, t_start, float(t[-1]))
+
+
 def figures():
     data = common.load("ripple.dat", ["v(out)", "v(xdut.xota.pd)", "v(vdd)", "v(a0)", *STAGES, "i(vaggressor)"])
-    t, out = data["time"], data["v(out)"]
+    t = data["time"]
     threshold = 0.5 * common.supply_level(data)
     t_start = float(t[-1]) - common.WINDOW
 
@@ -70,15 +78,28 @@ def figures():
     stages = toggling_stages(t, data, threshold, t_start, float(t[-1]))
     charge, peak = aggressor_pulses(t, data["i(vaggressor)"], t_start, float(t[-1]))
 
-    common.settled_mean(t, out, data["v(xdut.xota.pd)"], threshold, t[-1], TOLERANCE)
-    ripple = measure.peak_to_peak(t, out, t_start, float(t[-1]))
+    ripple = settled_ripple(data, t_start)
     print(f"peak-to-peak over {1e6 * t_start:.4g} to {1e6 * t[-1]:.4g} us", file=sys.stderr)
-    return {
+    found = {
         "ripple_mv": 1e3 * ripple,
         "aggressor_stages": stages,
         "aggressor_charge_fc": 1e15 * charge,
         "aggressor_peak_ua": 1e6 * peak,
     }
+
+    # The run at half the step gives the halving change. When it can't be measured the figure is
+    # left out, so its row fails as not measured while the ripple itself is still printed.
+    try:
+        half = common.load("ripple_half.dat", ["v(out)", "v(xdut.xota.pd)", "v(vdd)"])
+        if abs(float(half["time"][-1]) - float(t[-1])) > 1e-9:
+            raise ValueError(f"the half-step run ends at {1e6 * half['time'][-1]:.6g} us, not {1e6 * t[-1]:.6g} us")
+        half_ripple = settled_ripple(half, t_start)
+    except ValueError as error:
+        print(f"no halving_change_mv: {error}", file=sys.stderr)
+        return found
+    print(f"ripple {1e3 * ripple:.4g} mV at the bench's step, {1e3 * half_ripple:.4g} mV at half of it", file=sys.stderr)
+    found["halving_change_mv"] = 1e3 * abs(half_ripple - ripple)
+    return found
 
 
 if __name__ == "__main__":

@@ -3,6 +3,10 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.5 cload=150p level=0.5
 
+* maximum time step, chosen per corner, which the supply tells apart
+.param maxstep={vdd < 0.475 ? 5n : (vdd < 0.525 ? 2.5n : 1.25n)}
+.csparam maxstep={maxstep}
+
 * supply
 vdd vdd 0 {vdd}
 
@@ -25,7 +29,7 @@ xdut vdd 0 en inp out rotor_follower
 .save v(vdd) v(src) v(out) v(xdut.xota.pd)
 .control
 set num_threads=1
-tran 10n 500u 0 10n
+tran $&maxstep 500u 0 $&maxstep
 set wr_singlescale
 set wr_vecnames
 wrdata static.dat v(vdd) v(src) v(out) v(xdut.xota.pd)

@@ -3,6 +3,10 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=0.5 cload=150p level=0.5 rising=1
 
+* maximum time step, chosen per corner, which the supply tells apart
+.param maxstep={vdd < 0.475 ? 5n : (vdd < 0.525 ? 2.5n : 1.25n)}
+.csparam maxstep={maxstep}
+
 * supply
 vdd vdd 0 {vdd}
 
@@ -31,13 +35,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-tran 10n 500u 0 10n
+tran $&maxstep 500u 0 $&maxstep
 wrdata step_rise.dat v(out) v(src) v(xdut.xota.pd) v(vdd)
 
 * same sample, falling step
 alterparam rising=0
 reset
-tran 10n 500u 0 10n
+tran $&maxstep 500u 0 $&maxstep
 wrdata step_fall.dat v(out) v(src) v(xdut.xota.pd) v(vdd)
 .endc
 .end

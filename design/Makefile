@@ -5,7 +5,7 @@ COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
 
 SAMPLES ?= 200
 
-.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain noise transfer mismatch_200 crossings
+.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain noise transfer mismatch_200 crossings timestep
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
@@ -51,6 +51,14 @@ transfer:
 # slopes.md and gain.md, which must be for the same blocks (make -C design slopes gain).
 noise: results/tdelay.csv
 	$(PYTHON) noise.py
+
+# Each signoff bench at its own maximum time step and at half of it, at the corners where its rows run, through
+# signoff sim (results/timestep.md). STEPS="tt=10n,5n,2.5n ff=2.5n,1.25n,0.625n" runs those ladders at those
+# corners instead. DESIGN_JOBS sets the runs at once. RESUME=1 simulates only the points whose run folder is not
+# finished, FROM_RUNS=1 writes the result again from the last run's folders, and COARSE=DIR reads the runs at
+# each bench's own step from the signoff run in DIR (such as ../build/signoff/rotor_follower) instead.
+timestep:
+	$(PYTHON) timestep.py $(foreach ladder,$(STEPS),--steps $(ladder)) $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs) $(if $(COARSE),--coarse-from $(abspath $(COARSE)))
 
 # Offset over SAMPLES fixed-seed mismatch samples at tt, through signoff sim on two cores. Only the full 200
 # samples write design/results/mismatch_200.md and .csv, and a check with fewer (SAMPLES=4) writes to

@@ -16,6 +16,7 @@ from model import characterise, collect, follower  # noqa: E402
 
 def characterised(bench):
     """Parameters of the corner, written beside the runs, and the compiled model."""
+    print(f"note: transistor runs at a maximum time step of {bench.step * 1e9:.6g} ns", file=sys.stderr)
     parameters, notes = characterise.characterise(bench)
     folder = bench.folder
     bench.write_points(folder / "points.csv")
@@ -54,7 +55,8 @@ def model_bench(bench):
     except ValueError as error:
         failures.append(f"model step: {error}")
     try:
-        transistor_hz = follower.transistor_step(bench.folder / "step_transistors", bench.header, bench.netlist, osdi)
+        transistor_hz = follower.transistor_step(bench.folder / "step_transistors", bench.header, bench.netlist, osdi,
+                                                 bench.step)
         print_figures({"transistor_gbw_khz": transistor_hz / 1e3})
     except ValueError as error:
         failures.append(f"transistor step: {error}")

@@ -5,6 +5,7 @@ import csv
 import dataclasses
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -43,10 +44,10 @@ RETRY_FACTOR = 2.5
 LEAST_PERIODS = 3
 ATTEMPTS = 3
 
-# The time step is capped at a small share of the loop period, and at 10 ns at least: at ss
-# a 10 ns cap costs 20 times the CPU time and moves the averaged current by 0.2%.
-SHORTEST_STEP = 10e-9
-STEPS_PER_PERIOD = 450
+# Maximum time step of the transistor runs at each corner, chosen by halving it (make -C design
+# timestep). signoff's maxstep parameter replaces it for that check.
+MAX_STEP = {"tt": 2.5e-9, "ss": 5e-9, "ff": 1.25e-9}
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 NGSPICE_TIMEOUT_S = 1800
 
@@ -115,15 +116,37 @@ def run_deck(folder, deck, what):
         raise CharacterisationError(str(error)) from None
 
 
+def seconds(text):
+    """A SPICE time such as '1.25n' or '2e-9' in seconds."""
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([munpf]?)s?", str(text).strip().lower())
+    if not match:
+        raise CharacterisationError(f"{text!r} is not a time")
+    value = float(match.group(1)) * SCALE[match.group(2)]
+    if value <= 0:
+        raise CharacterisationError(f"{text!r} is not a positive time")
+    return value
+
+
+def max_step(environment):
+    """The maximum time step that signoff's maxstep parameter gives, or else the corner's own."""
+    if environment.get("SIGNOFF_MAXSTEP"):
+        return seconds(environment["SIGNOFF_MAXSTEP"])
+    corner = environment.get("SIGNOFF_CORNER", "")
+    if corner not in MAX_STEP:
+        raise CharacterisationError(f"no maximum time step for the corner {corner!r}")
+    return MAX_STEP[corner]
+
+
 class Bench:
     """ngspice runs of the hold deck in one folder per point, at the corner that signoff sets."""
 
-    def __init__(self, folder, header, netlist, vdd, jobs):
+    def __init__(self, folder, header, netlist, vdd, jobs, step):
         self.folder = pathlib.Path(folder)
         self.header = pathlib.Path(header)
         self.netlist = pathlib.Path(netlist)
         self.vdd = vdd
         self.jobs = jobs
+        self.step = step
         self.results = []
         self.period = None
         for path in (self.header, self.netlist):
@@ -138,12 +161,7 @@ class Bench:
             raise CharacterisationError(f"{', '.join(missing)} not set; run this through signoff")
         jobs = int(os.environ.get("MODEL_JOBS", "3"))
         return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                   float(os.environ["SIGNOFF_VDD"]), jobs)
-
-    def time_step(self, length):
-        if self.period is None:
-            return max(SHORTEST_STEP, length / 40000)
-        return max(SHORTEST_STEP, self.period / STEPS_PER_PERIOD)
+                   float(os.environ["SIGNOFF_VDD"]), jobs, max_step(os.environ))
 
     def run(self, point, length):
         folder = self.folder / "hold" / point.name
@@ -153,7 +171,7 @@ class Bench:
             f".param level={float(point.level):.9g} difference={float(point.difference):.9g}"
             f" out_shift={float(point.out_shift):.9g} supply_shift={float(point.supply_shift):.9g}\n"
             f".csparam tstop={float(length):.9g}\n"
-            f".csparam tstep={float(self.time_step(length)):.9g}\n"
+            f".csparam tstep={float(self.step):.9g}\n"
         )
         shutil.copyfile(DECKS / "hold.sp", folder / "hold.sp")
         run_deck(folder, "hold.sp", point.name)

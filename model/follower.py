@@ -61,11 +61,11 @@ def step_timing(parameters):
     return STEP_AT + MODEL_TAUS * tau, tau / MODEL_STEPS_PER_TAU
 
 
-def transistor_step(folder, header, netlist, osdi):
-    """gbw in Hz of the transistors' rising 10 mV step, measured as the step bench measures it."""
+def transistor_step(folder, header, netlist, osdi, step):
+    """gbw in Hz of the transistors' rising 10 mV step at the given maximum time step, measured as the step bench measures it."""
     import step_post
 
-    text = transistor_device(header, netlist) + ".csparam tstop=500u\n.csparam tstep=10n\n"
+    text = transistor_device(header, netlist) + f".csparam tstop=500u\n.csparam tstep={float(step):.9g}\n"
     data = run(folder, "follower_step.sp", text, osdi, ["v(out)", "v(src)", "v(pd)", "v(vdd)"], "step.dat")
     return step_post.one_step(data, "rise", clock_name="v(pd)")["gbw_hz"]
 

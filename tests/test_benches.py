@@ -387,11 +387,16 @@ def test_stuck_or_weak_inverter_fails():
         ripple_post.check_toggles(t, 0.1 * square_clock(t, 10e-6, edge=5e-9), 0.25, 80e-6, 150e-6)
 
 
-def ripple_record(path, toggling=True, stages=8, pulse=(1e-6, 100e-9)):
-    # 1 mV peak to peak triangle at 100 kHz on a 1 us loop clock; the chain draws one square current pulse a period
+def ripple_record(path, toggling=True, stages=8, pulse=(1e-6, 100e-9), ripple=1e-3, half_ripple=1e-3):
+    # triangle at 100 kHz on a 1 us loop clock, 1 mV peak to peak unless told; the chain draws one square current
+    # pulse a period; the half-step record carries its own ripple
     t = np.linspace(0, 300e-6, 300001)
     phase = np.mod(t, 10e-6) / 10e-6
-    out = 0.25 + 1e-3 * (np.abs(2 * phase - 1) - 0.5)
+    out = 0.25 + ripple * (np.abs(2 * phase - 1) - 0.5)
+    if half_ripple is not None:
+        half_out = 0.25 + half_ripple * (np.abs(2 * phase - 1) - 0.5)
+        write_wrdata(path / "ripple_half.dat", {"time": t, "v(out)": half_out, "v(xdut.xota.pd)": square_clock(t, 1e-6),
+                                                 "v(vdd)": 0.5 + 0 * t})
     clock = square_clock(t, 10e-6, edge=5e-9) if toggling else 0.5 + 0 * t
     height, width = pulse
     columns = {"time": t, "v(out)": out, "v(xdut.xota.pd)": square_clock(t, 1e-6), "v(vdd)": 0.5 + 0 * t, "v(a0)": clock}
@@ -406,6 +411,46 @@ def test_ripple_of_a_known_record(tmp_path):
     found = figures_of(run_post("ripple", tmp_path))
     assert found["ripple_mv"] == pytest.approx(1.0, rel=1e-3)
     assert found["aggressor_stages"] == 8
+
+
+@pytest.mark.parametrize("ripple, half_ripple", [(1e-3, 0.4e-3), (0.4e-3, 1e-3)])
+def test_halving_change_is_the_ripple_difference_in_either_order(tmp_path, ripple, half_ripple):
+    ripple_record(tmp_path, ripple=ripple, half_ripple=half_ripple)
+    found = figures_of(run_post("ripple", tmp_path))
+    assert found["ripple_mv"] == pytest.approx(1e3 * ripple, rel=1e-3)
+    assert found["halving_change_mv"] == pytest.approx(0.6, rel=1e-2)
+
+
+def test_halving_change_of_equal_runs_is_zero(tmp_path):
+    ripple_record(tmp_path)
+    assert figures_of(run_post("ripple", tmp_path))["halving_change_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_missing_half_step_run_leaves_out_only_the_halving_change(tmp_path):
+    ripple_record(tmp_path, half_ripple=None)
+    result = run_post("ripple", tmp_path)
+    found = figures_of(result)
+    assert "halving_change_mv" not in found
+    assert found["ripple_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert "no halving_change_mv" in result.stderr
+
+
+def test_garbled_half_step_run_gives_no_halving_change(tmp_path):
+    ripple_record(tmp_path)
+    (tmp_path / "ripple_half.dat").write_text("time v(out) v(xdut.xota.pd) v(vdd)\n0 0.25 x 0.5\n")
+    result = run_post("ripple", tmp_path)
+    assert "halving_change_mv" not in figures_of(result)
+    assert "no halving_change_mv" in result.stderr
+
+
+def test_unsettled_half_step_run_gives_no_halving_change(tmp_path):
+    ripple_record(tmp_path)
+    t = np.linspace(0, 300e-6, 300001)
+    write_wrdata(tmp_path / "ripple_half.dat", {"time": t, "v(out)": 0.25 + 20 * t, "v(xdut.xota.pd)": square_clock(t, 1e-6),
+                                                "v(vdd)": 0.5 + 0 * t})
+    result = run_post("ripple", tmp_path)
+    assert "halving_change_mv" not in figures_of(result)
+    assert "not settled" in result.stderr
 
 
 def test_ripple_counts_the_stages_that_toggle(tmp_path):

@@ -316,3 +316,32 @@ def test_parameter_file_round_trip(tmp_path):
         collect.read_parameters(path)
     with pytest.raises(ValueError):
         collect.read_parameters(tmp_path / "none.csv")
+
+
+# maximum time step of the transistor runs
+
+@pytest.mark.parametrize("text, value", [("1.25n", 1.25e-9), ("10ns", 10e-9), ("2e-9", 2e-9), ("0.5u", 0.5e-6)])
+def test_spice_times_are_read_with_their_prefix(text, value):
+    assert characterise.seconds(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1.25x", "-1n", "0", "1..5n"])
+def test_garbled_times_are_refused(text):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.seconds(text)
+
+
+def test_maximum_step_follows_the_corner():
+    for corner, step in characterise.MAX_STEP.items():
+        assert characterise.max_step({"SIGNOFF_CORNER": corner}) == step
+
+
+def test_maxstep_parameter_replaces_the_corner_step():
+    assert characterise.max_step({"SIGNOFF_CORNER": "ff", "SIGNOFF_MAXSTEP": "0.3125n"}) == pytest.approx(0.3125e-9)
+
+
+def test_unknown_corner_has_no_maximum_step():
+    with pytest.raises(characterise.CharacterisationError, match="no maximum time step"):
+        characterise.max_step({"SIGNOFF_CORNER": "nokit_corner"})
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.max_step({})
