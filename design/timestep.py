@@ -11,6 +11,7 @@ import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -248,6 +249,13 @@ def finished(job):
     return bool(lines) and lines[-1].startswith("Not a sign-off.")
 
 
+def read_finished(job):
+    """read_outcome of a run folder that signoff sim finished; a run that is missing or still going fails."""
+    if not finished(job):
+        raise runs.DesignError(f"{job.folder}: no finished signoff sim run")
+    return read_outcome(job)
+
+
 def command_outcome(job):
     """The Outcome of a command bench, whose figures and reasons are in the command.log of its one run folder."""
     folders = sorted(path for path in (job.folder / "spec" / job.bench).glob("*") if path.is_dir())
@@ -307,7 +315,7 @@ def deck_run_step(text, vdd, where):
 
 def signoff_run_outcome(job, out):
     """The Outcomes of a job read from a signoff run's folder (out holds spec/BENCH/CORNER_...), which must
-    have run at the job's step: its nominal run, or its first job.samples samples."""
+    have run at the job's step: its nominal run, or its samples 1 to job.samples, as signoff sim numbers them."""
     folder = out / "spec" / job.bench
     if not folder.is_dir():
         raise runs.DesignError(f"{folder}: no run folders of bench {job.bench}")
@@ -333,7 +341,7 @@ def signoff_run_outcome(job, out):
         point = signoff_points.read_point(path)
         if any(not same_value(point.parameters.get(name, ""), value) for name, value in job.point):
             continue
-        if point.mismatch != bool(job.samples) or index >= max(job.samples, 1):
+        if point.mismatch != bool(job.samples) or (job.samples and not 1 <= index <= job.samples):
             continue
         step = deck_run_step((path / "run.sp").read_text(errors="replace"), float(point.parameters["vdd"]), path)
         if not math.isclose(step, job.step, rel_tol=1e-6):
@@ -344,6 +352,30 @@ def signoff_run_outcome(job, out):
     if len(found) != expected:
         raise runs.DesignError(f"{folder}: {len(found)} runs of {job.corner} {point_label(job.point)}, expected {expected}")
     return found
+
+
+def coarse_source(out):
+    """The project that made a signoff run folder (PROJECT/build/signoff/NAME), which must simulate the same
+    blocks and benches as this one, and its commit where it is a git work tree."""
+    out = pathlib.Path(out).resolve()
+    if len(out.parents) < 3 or not (out.parents[2] / "blocks").is_dir():
+        raise runs.DesignError(f"{out} is not a PROJECT/build/signoff/NAME folder")
+    project = out.parents[2]
+    if runs.fingerprint(project / "blocks") != runs.fingerprint(runs.BLOCKS):
+        raise runs.DesignError(f"{project}/blocks differs from {runs.BLOCKS}")
+    for path in sorted((runs.ROOT / "benches").iterdir()):
+        other = project / "benches" / path.name
+        if path.is_file() and (not other.is_file() or other.read_bytes() != path.read_bytes()):
+            raise runs.DesignError(f"{other} differs from benches/{path.name}")
+    for name in ("characterise.py", "bench.py", "follower.py"):
+        if (project / "model" / name).read_bytes() != (runs.ROOT / "model" / name).read_bytes():
+            raise runs.DesignError(f"{project}/model/{name} differs from model/{name}")
+    try:
+        commit = subprocess.run(["git", "-C", str(project), "rev-parse", "--short", "HEAD"], check=True,
+                                stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = ""
+    return project, commit
 
 
 def cost(job):
@@ -528,8 +560,9 @@ def report(outcomes, tolerance, command, note, from_runs=False, coarse_note=""):
         "or else the stand-in of its two records judges that halving. A bench runs only at the corners where one "
         "of its rows runs.",
         "",
-        f"The run was `{command}`." + (f" This file was then written from its run folders by `{command} FROM_RUNS=1`, "
-                                      "which simulates nothing." if from_runs else "") + coarse_note,
+        (f"This file was written by `{command} FROM_RUNS=1`, which simulates nothing, from the run folders of earlier "
+         "runs of design/timestep.py with the same steps, which may each have run some of the benches and corners."
+         if from_runs else f"The run was `{command}`.") + coarse_note,
         "",
         "## Chosen steps",
         "",
@@ -627,6 +660,7 @@ def main():
         steps = {key: ladder for key, ladder in ladders(benches, corners, corner_vdd, given).items()
                  if key in tolerance}
         own = {bench: bench_steps(bench, corner_vdd) for bench in benches}
+        coarse_commit = coarse_source(arguments.coarse_from)[1] if arguments.coarse_from else ""
 
         jobs = []
         for (bench, corner), ladder in steps.items():
@@ -637,7 +671,9 @@ def main():
         def action(job):
             if arguments.coarse_from and math.isclose(job.step, own[job.bench][job.corner], rel_tol=1e-9):
                 return lambda found: signoff_run_outcome(found, arguments.coarse_from.resolve())
-            if arguments.from_runs or (arguments.resume and finished(job)):
+            if arguments.from_runs:
+                return read_finished
+            if arguments.resume and finished(job):
                 return read_outcome
             return run_job
 
@@ -668,8 +704,10 @@ def main():
         coarse_note = ""
         if arguments.coarse_from:
             command += f" COARSE={arguments.coarse_from}"
-            coarse_note = (f" The runs at each bench's own step are those of the signoff run in {arguments.coarse_from}, "
-                           "read and not simulated again; only the halved steps ran here.")
+            coarse_note = (f" The runs at each bench's own step are those of the signoff run in {arguments.coarse_from}"
+                           + (f", a checkout of commit {coarse_commit}" if coarse_commit else "")
+                           + " with the same blocks, benches and model code, read and not simulated again; only the "
+                           "halved steps were simulated for this record.")
         if not whole:
             command = "python3 design/timestep.py " + " ".join(simulated)
         text, choice_rows = report(outcomes, tolerance, command, runs.netlist_note(runs.BLOCKS), arguments.from_runs,

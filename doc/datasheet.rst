@@ -24,7 +24,7 @@ Pins
      -
    * - EN
      - input
-     - high runs the buffer; low forces PD and EQ low and both output devices off, so OUT floats and the hold node keeps its charge
+     - high runs the buffer; low forces PD and EQ low and both output devices off. The core's leakage then moves OUT, fastest at ff (Hold with EN low below), so EN low does not hold the hold node
    * - INP
      - input
      - bridge midpoint, source impedance up to 100 kohm

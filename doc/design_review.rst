@@ -274,7 +274,7 @@ The body-driven core (blocks at commit 14c071a) was reviewed by one reviewer who
    * - S1
      - EN low at ff and 70 C draws 1.67 uA. The pull-up switches' wells were tied to the pair's drains, which EN low parks at VSS, so their terminals on MUL forward-biased at 0.41 V and each switch carried 0.5 uA; MUL then sat at 0.44 V and the trip inverters drew 0.15 uA each.
      - critical
-     - Switch wells tied to MUL and two switches in series. EN low at ff and 10% then draws 1.00 uA (body_pair 0.47, trip inverters 0.11 each, MCswap driver 0.21, decoder and output 0.05 each), still well above the first cut's 258 nA, because a W 16 LVT pfet with VDD across it leaks at ff. Open.
+     - Switch wells tied to MUL and two switches in series. EN low at ff and 10% then draws 1.00 uA (body_pair 0.47, trip inverters 0.11 each, MCswap driver 0.21, decoder and output 0.05 each), still well above the first cut's 258 nA, because a W 16 LVT pfet with VDD across it leaks at ff. Open; with the race-latch decoder that followed, 1.79 uA (B2).
      - supply current with EN low at ff (hand-run deck until the disabled bench has a configuration again); signoff/pending
    * - S2
      - The follower at ff rests far above its input (46 mV at 10%, 15 pF), because the stacked output pfet's 47 nA of off-leakage exceeds what the weak gm at ff can correct.
@@ -308,3 +308,26 @@ The body-driven core (blocks at commit 14c071a) was reviewed by one reviewer who
      - gbw row at ss; transfer run's T0
 
 The reviewer also checked, and found sound: power at tt over 15 to 16 whole periods (71.9, 76.1 and 74.9 nW at 10, 50 and 90%); start-up from both presets (tenth PD edge at 152 and 163 us at ss, 10.5 and 11.1 us at tt, no stuck state); EN falling mid-phase in either phase at ss and ff (UPB and DN off at once, PD low within 14 ns at ff and 0.78 us at ss, INP current with EN low about 1 pA); recovery from EN glitches at ss; 15 pF overshoot of 0.2% at ss and 0.3% at tt 90%; and the feedback sign.
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The benches' 10 ns maximum step missed the loop's fast edges: ff ripple read 9.81 mV, 0.527 mV at 1.25 ns.
+     - high
+     - Steps of 5, 2.5, 1.25 ns at ss, tt, ff.
+     - ripple_step row; make -C design timestep
+   * - B2
+     - The pin tables called EN low a hold, but the core's leakage moves OUT, fastest at ff.
+     - medium
+     - Pin tables corrected; circuit unchanged.
+     - benches/disabled.sp by hand: 1.79 uA at ff

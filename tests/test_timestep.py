@@ -403,11 +403,13 @@ def test_signoff_run_at_another_step_or_without_the_point_fails(tmp_path):
 
 
 def test_signoff_run_samples_are_the_first_ones(tmp_path):
-    signoff_run_folder(tmp_path, "tt_cload_150p_level_0.1", 0.5, 0.1, seed=1, mismatch=1)
-    for index in (1, 2, 3):
-        signoff_run_folder(tmp_path, f"tt_cload_150p_level_0.1_sample_{index}", 0.5, 0.1, seed=index + 1, mismatch=1)
+    signoff_run_folder(tmp_path, "tt_cload_150p_level_0.1", 0.5, 0.1, seed=1, mismatch=0)
+    for index in (3, 1, 2):
+        signoff_run_folder(tmp_path, f"tt_cload_150p_level_0.1_sample_{index}", 0.5, 0.1, seed=index, mismatch=1)
     found = timestep.signoff_run_outcome(timestep.Job("level", "tt", LEVEL_10, 2.5 * NS, 2), tmp_path)
     assert [outcome.seed for outcome in found] == [1, 2]
+    [found] = timestep.signoff_run_outcome(timestep.Job("level", "tt", LEVEL_10, 2.5 * NS, 0), tmp_path)
+    assert found.seed == 0
 
 
 def command_folder(root, text):
@@ -440,3 +442,31 @@ def test_command_bench_missing_or_garbled_log_fails(tmp_path, monkeypatch, text)
     job = command_folder(tmp_path, text)
     with pytest.raises((runs.DesignError, timestep.signoff_points.PointError)):
         timestep.read_outcome(job)
+
+
+def test_coarse_runs_must_come_from_the_same_blocks_and_benches(tmp_path):
+    project = tmp_path / "clone"
+    for folder in ("blocks", "benches", "model"):
+        (project / folder).mkdir(parents=True)
+        for path in (timestep.runs.ROOT / folder).iterdir():
+            if path.is_file():
+                (project / folder / path.name).write_bytes(path.read_bytes())
+    out = project / "build" / "signoff" / "rotor_follower"
+    out.mkdir(parents=True)
+    assert timestep.coarse_source(out)[0] == project.resolve()
+    deck = project / "benches" / "level.sp"
+    deck.write_text(deck.read_text().replace("2.5n", "10n"))
+    with pytest.raises(runs.DesignError, match="level.sp differs"):
+        timestep.coarse_source(out)
+    with pytest.raises(runs.DesignError, match="not a PROJECT"):
+        timestep.coarse_source(tmp_path)
+
+
+def test_written_again_only_from_finished_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(timestep, "WORK", tmp_path)
+    job = command_folder(tmp_path, "gbw_error_pct = 22.66\n")
+    with pytest.raises(runs.DesignError, match="no finished"):
+        timestep.read_finished(job)
+    (job.folder / "signoff.log").write_text("model tt: gbw_error_pct=22.66\nNot a sign-off. Schematic of rotor_ota\n")
+    [found] = timestep.read_finished(job)
+    assert found.figures == {"gbw_error_pct": 22.66}

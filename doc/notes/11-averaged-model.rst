@@ -16,7 +16,7 @@ The first model rounded the branch corners over 0.2 mV. The rounded curve still 
 Run length at ss
 ----------------
 
-The hold runs first used a 10 ns time step at every corner. At ss one loop period is about 230 us, so a run of six periods took 85 s, and the bench would have taken about 25 minutes with three runs at a time. The step is now the loop period over 450, and 10 ns at least. At ss and mid-supply with 8 mV of input this gave 4.072 nA where the 10 ns run gave 4.064 nA, a change of 0.2%, in 5 s instead of 85 s.
+The hold runs first used a 10 ns time step at every corner. At ss one loop period is about 230 us, so a run of six periods took 85 s, and the bench would have taken about 25 minutes with three runs at a time. The step was then set to the loop period over 450, and 10 ns at least. At ss and mid-supply with 8 mV of input this gave 4.072 nA where the 10 ns run gave 4.064 nA, a change of 0.2%, in 5 s instead of 85 s. That rule never went below 10 ns, which the signoff benches later showed to be too coarse for the loop's fast edges. The hold runs now take the corner's maximum step from MAX_STEP in model/characterise.py (5, 2.5 and 1.25 ns at ss, tt and ff), chosen by halving it like the other benches' (design/results/timestep.md).
 
 Large inputs stretch the period
 -------------------------------

@@ -25,38 +25,45 @@ Wavy arrows are body (well) inputs. EN gates the input tails, the decoder and th
 |---|---|---|
 | VDD | supply | 0.45 to 0.55 V |
 | VSS | ground | |
-| EN | input | high runs the buffer, low stops the oscillation and leaves OUT high-impedance |
+| EN | input | high runs the buffer; low stops the oscillation and turns both output devices off. The core's leakage then moves OUT, fastest at ff, so EN low does not hold the hold node |
 | INP | input | bridge midpoint, source impedance up to 100 kohm |
 | OUT | output | hold node, 15 to 150 pF |
 
 ## Results
 
-Figures from `signoff run signoff/rotor_follower.toml` on commit 0f8658d (run on this machine before the closing CI run), all on the schematic of the body-driven core with estimated wire loads; the kit cells of the benches (EN driver, ripple aggressor) are simulated from the kit's own layout. tt is 0.5 V and 27 C, ss 0.45 V and 0 C, ff 0.55 V and 70 C. A dash is a run that gave no figure; the reason is in signoff/pending. The last column gives the drawn first cut's figures at tt for comparison (extracted, signoff run on commit 7c58f48).
+Figures from the CI run (`.ci/run`, whose `signoff run signoff/rotor_follower.toml` took 55 minutes of spec runs on eight cores) on a clean clone of commit b514f70, all on the schematic of the body-driven core with estimated wire loads; the kit cells of the benches (EN driver, ripple aggressor) are simulated from the kit's own layout. tt is 0.5 V and 27 C, ss 0.45 V and 0 C, ff 0.55 V and 70 C, and the benches' maximum time step is 2.5, 5 and 1.25 ns there. A dash is a run that gave no figure; the reason is in signoff/pending. The last column gives the drawn first cut's figures at tt for comparison (extracted, signoff run on commit 7c58f48, at the former 10 ns step).
 
 | Row | Limit | tt | ss | ff | First cut, tt | Status |
 |---|---|---|---|---|---|---|
-| gbw, 150 pF | at least 2 kHz | - | - | - | 11.17 kHz | open |
-| overshoot, 15 and 150 pF | at most 15% | - | - | - | 0.320%, 0.194% | open |
-| stability, 15 pF at 10% and 90% | at most 15% | - | - | - | 0.432%, 6.00% | open |
-| static_error, 15 pF | at most 3 mV | - | - | - | 1.317 mV | open |
-| offset, 20 samples at tt | within 20 mV | - (7 samples give -80.96 to 31.22 mV) | | | - (16 samples) | open |
-| psrr, 150 pF | at least 34 dB | - | - | - | 45.13 dB | open |
-| ripple, 150 pF | at most 2 mV | - | - | 9.814 mV | 0.0300 mV | open |
-| power, tt only | at most 300 nW | 154.6 nW (worst of 10, 50, 90%) | | | 41.09 nW | met |
-| follow_tt, 150 pF | at most 20 mV | 0.472 mV (worst of 10, 50, 90%) | | | 5.317 mV | met |
-| follow, 150 pF | at most 20 mV | 0.472 mV | - | 9.310 mV | 5.317 mV | open (ss) |
-| startup, presets 0 and 1 | at most 250 us | 10.98, 11.37 us | - | - | 38.73, 40.87 us | open |
-| model_gbw | at most 25% | - (model 28.43 kHz) | - (model 2.459 kHz) | - | 7.73% | open |
-| model_parameters (own row) | at most 5% | 308.8% | 228.7% | - | 0.0004% | open |
-| thd (stretch, on the model) | at most 1% | 0.80% | 0.049% | - | 0.69% | printed |
+| gbw, 150 pF | at least 2 kHz | 36.00 kHz (36.56 at half the step) | - | 77.10 kHz (77.38 at half the step) | 11.17 kHz | open (ss) |
+| overshoot, 15 and 150 pF | at most 15% | -, 0.579% | - | -, 0.420% | 0.320%, 0.194% | fails at ss at 15 pF; open |
+| stability, 15 pF at 10% and 90% | at most 15% | 4.50%, - | - | 4.40% (0.39% at half the step), - | 0.432%, 6.00% | fails at ss; open |
+| static_error, 15 pF | at most 3 mV | 1.16 mV | - | 9.005 mV | 1.317 mV | fails at ff |
+| offset, 20 samples at tt | within 20 mV | -107.4 to 76.6 mV (mean and three sigma; samples -79.1 to 29.8 mV) | | | - (16 samples) | fails |
+| psrr, 150 pF | at least 34 dB | 41.84 dB | - | 37.26 dB | 45.13 dB | open (ss) |
+| ripple, 150 pF | at most 2 mV | 0.296 mV | - | 0.527 mV | 0.0300 mV | open (ss) |
+| ripple_step (own row), 150 pF | at most 0.2 mV | 0.012 mV | - | 0.025 mV | | open (ss) |
+| power, tt only | at most 300 nW | 134.9 nW (worst of 10, 50, 90%) | | | 41.09 nW | met |
+| follow_tt, 150 pF | at most 20 mV | 0.776 mV (worst of 10, 50, 90%) | | | 5.317 mV | met |
+| follow, 150 pF | at most 20 mV | 0.776 mV | - | 10.01 mV | 5.317 mV | open (ss) |
+| startup, presets 0 and 1 | at most 250 us | 10.98, 11.36 us | - | 2.132, 2.135 us | 38.73, 40.87 us | open (ss) |
+| model_gbw | at most 25% | 22.0% (model 28.05 kHz, transistors 35.96 kHz) | - (model 2.583 kHz) | - | 7.73% | open |
+| model_parameters (own row) | at most 5% | 301.5% | 233.8% | - | 0.0004% | open |
+| thd (stretch, on the model) | at most 1% | 0.052% | 0.036% | - | 0.69% | printed |
 
-Most rows give no figure, for two reasons that the design runs show. At ss the loop period is 18.6 to 20 us, so fewer than the ten periods that a bench averages fit its 70 us window; the trip chain answers MUL only after it has run far past the trip point (doc/attempts.rst, second revision, attempt 5). At tt and ff the race-latch decoder passes every pulse as a minimum packet of 7 to 98 fC against a 6 fC budget, so on 15 pF the hold node dithers by up to several millivolts and the benches' settle checks (0.05 to 0.5 mV between the halves of a window) fail. At ff the power is 2085 to 2128 nW (the power row is judged at tt only).
+The model_gbw and thd figures come from a model that the model and thd benches refit to the body-driven core during the run. The committed model/parameters.csv is still the first cut's fit, whose figures (gain-bandwidth and THD at each corner) are in doc/datasheet.rst; a user who loads the shipped model gets those, which is what the model_parameters row measures.
+
+Besides offset, three rows already fail, and stay pending. static_error fails at ff: 9.005 mV against 3 mV, because at 15 pF the follower rests 10.44 mV above its input at 10% of supply and 1.44 mV above it at mid-supply. overshoot and stability fail at ss at 15 pF: the step bench gives no figure there, but its records in the same run, averaged by hand over each loop period, go 3.6 mV (36% of the 10 mV step) beyond the new input after the rising step at mid-supply, and 2.7 mV (27%) and 1.7 mV (17%) after the falling steps at 10% and 90% of supply.
+
+Every dash at ss has one reason: the loop period there is about 20 us at rest (up to 45 us just after a step), so only two or three whole periods fit the 70 us window in which a bench averages, where it needs ten (doc/attempts.rst, second revision). At tt and ff the 15 pF steps at mid-supply and at 90% give no figure because the output settles late or short of the step's band: it ends 1.7 mV outside that band at tt and 0.6 mV outside it at ff at mid-supply, 0.8 mV outside it at tt 90%, and at ff 90% it reaches its band only at 188 us, after its averaging window has begun. At ff the model bench finds no current limit (the far point carries 8289 nA where the branch line gives 6571 nA). At ff the power is 2169 to 2274 nW (the power row is judged at tt only).
+
+Each bench's maximum time step was chosen by halving it (design/results/timestep.md, `make -C design timestep` with the runs at the benches' own steps read from the CI run above). Halving moves every judged figure by at most a tenth of its row's limit, except at the places that signoff/pending lists under `timestep`: the step bench at tt and ff, whose 150 pF gain-bandwidth moves by 0.56 and 0.28 kHz against 0.2 kHz and whose 15 pF overshoot at ff and 10% of supply falls from 4.40% to 0.39%, the model bench at tt, whose parameter_change_pct moves by 3.1 points against 0.5, and the model and thd benches at ff, which give no figure at either step. None of these changes a row's verdict, but those figures are not settled in the step, and a finer step for them was not run. The benches ran at 10 ns before. That step was too coarse for the loop's fast edges at each phase swap, and it gave false figures: a ripple at ff of 9.81 mV where 1.25 ns gives 0.527 mV, a worst follower error at tt of 0.472 mV where 2.5 ns gives 0.776 mV, and at tt and ff settle checks that failed on an output moving by 0.2 to 2 mV between the halves of a window. At the present steps those checks pass at tt and ff on 150 pF, and only the 15 pF steps still give no figure there.
 
 The running core's open-loop transfer (`make -C design transfer`, design/results/transfer.md) is the judge of the rebuild. The kept core meets f0 at ff (3.7 to 4.3 MHz) and the supply current at tt (247 to 277 nA) and its dead zone is at most 0.49 mV at every point but ff 10%, where the offset lies beyond the 10 mV steps. It misses gm at ss (0.15 to 1.6 uS against 2.8), gm x T0 (up to 41 pF against 24), T0 at ss (18.6 to 20 us against 7), the pairs' headroom (8.8 to 45 mV against 70) and the INP current at ff 90% (3.64 nA against 3). doc/notes/15-input-stage-choice.rst compares the three input stages that were built, and design/results/transfer.md holds every judge table, the first cut's among them.
 
-The review of the rebuilt core (doc/design_review.rst, S1 to S7) found that EN low draws 1.67 uA at ff and that each idle pair joined the two MUL nodes; both were mended in body_pair (EN low now draws 1.00 uA at ff and 10%, hand-run deck), and the offset spread of the body-driven pairs (sigma 26.9 mV over 20 seeds) stays open.
+The review of the rebuilt core (doc/design_review.rst, S1 to S7) found that EN low drew 1.67 uA at ff and that each idle pair joined the two MUL nodes; both were mended in body_pair, and the offset spread of the body-driven pairs stays open. With the race-latch decoder that followed, EN low draws 1.79 uA at ff and 23 nA at tt, the same at mid-supply and at 10% of supply (benches/disabled.sp run by hand with ngspice and the signoff run's model header: EN low from the start, 15 pF, averaged from 150 to 200 us).
 
-Three circuit slips are planted by the models configuration, each as a patch applied to a copy: the body pairs' input pins swapped, and one side's ramp MIM at half size, which the follow_tt row catches (450 mV and 26.88 mV at tt), and the output nfet at W 20 in place of W 10, aimed at the model_parameters row, which cannot catch it until the model is refitted (signoff/pending).
+Three circuit slips are planted by the models configuration, each as a patch applied to a copy: the body pairs' input pins swapped, and one side's ramp MIM at half size, which the follow_tt row catches (450 mV and 27.46 mV at tt in the CI run above), and the output nfet at W 20 in place of W 10, aimed at the model_parameters row, which cannot catch it until the model is refitted (signoff/pending).
 
 ## Layout
 
@@ -92,6 +99,8 @@ Run the tests (this is what .ci/run calls after installing numpy, scipy, matplot
 The model has three targets of its own. `make model_parameters` writes model/parameters.csv from the model bench of the last signoff run (run it after a change of the core, or the model_parameters row fails), `make linearity` runs the model from 5% to 95% of supply at each corner (model/results/linearity.md, doc/linearity.png), and `make thd` runs the thd bench at every corner. `make noise` (also part of `make design`) gives the input noise estimate in design/results/noise.md.
 
 Two longer design runs stay outside CI. `make mismatch_200` runs the offset bench at tt and 15 pF for 200 fixed-seed mismatch samples, two ngspice runs at a time, and writes design/results/mismatch_200.md and .csv (`make mismatch_200 SAMPLES=4` is a quick check that writes to build/ instead). `make crossings` runs each block's shortest design run and the level bench once at the crossing corners of design/crossings.toml and writes design/results/crossings.md. A design run can also be asked for other corners on its own, for example `CORNERS=crossings make -C design tdelay` (design/Makefile says how).
+
+Each bench's maximum time step is checked by halving it. The decks take it from `.param maxstep`, which the supply tells apart (5 ns at ss, 2.5 ns at tt, 1.25 ns at ff), the model and thd benches from MAX_STEP in model/characterise.py, and signoff's `--at maxstep=X` overrides both. The ripple bench runs itself again at half its step and prints the change, which the ripple_step row holds within a tenth of the ripple limit (0.2 mV). `make -C design timestep` runs every bench at its own step and at half of it through `signoff sim`, at the corners where its rows run, and writes design/results/timestep.md and .csv with the largest move of each judged figure against a tenth of its row's limit; `COARSE=../build/signoff/rotor_follower` reads the runs at the benches' own steps from the last signoff run instead of simulating them again. A bench and corner whose halving moves a figure by more than that stays in the `timestep` row of signoff/pending.
 
 ## Notes for integration
 
