@@ -497,7 +497,7 @@ def report(outcomes, tolerance, command, note, from_runs=False, coarse_note=""):
             own = [o for o in outcomes if o.job.bench == bench and o.job.corner == corner]
             if not own:
                 continue
-            units = list(dict.fromkeys((o.job.point, o.seed) for o in own))
+            units = sorted({(o.job.point, o.seed) for o in own}, key=lambda unit: (point_label(unit[0]), unit[1]))
             verdicts = {}
             if bench in OWN_HALVING:
                 for step in sorted({o.job.step for o in own}, reverse=True):

@@ -470,3 +470,11 @@ def test_written_again_only_from_finished_runs(tmp_path, monkeypatch):
     (job.folder / "signoff.log").write_text("model tt: gbw_error_pct=22.66\nNot a sign-off. Schematic of rotor_ota\n")
     [found] = timestep.read_finished(job)
     assert found.figures == {"gbw_error_pct": 22.66}
+
+
+def test_report_rows_do_not_follow_the_order_of_the_runs():
+    first = [level_outcome(2 * NS, 5.0, seed=2), level_outcome(1 * NS, 5.1, seed=2),
+             level_outcome(2 * NS, 9.0, seed=1), level_outcome(1 * NS, 9.1, seed=1)]
+    texts = [timestep.report(order, LEVEL_TOLERANCE, "m", "note")[0] for order in (first, first[::-1])]
+    assert texts[0] == texts[1]
+    assert texts[0].index("seed 1 |") < texts[0].index("seed 2 |")

@@ -57,7 +57,7 @@ Besides offset, three rows already fail, and stay pending. static_error fails at
 
 Every dash at ss has one reason: the loop period there is about 20 us at rest (up to 45 us just after a step), so only two or three whole periods fit the 70 us window in which a bench averages, where it needs ten (doc/attempts.rst, second revision). At tt and ff the 15 pF steps at mid-supply and at 90% give no figure because the output settles late or short of the step's band: it ends 1.7 mV outside that band at tt and 0.6 mV outside it at ff at mid-supply, 0.8 mV outside it at tt 90%, and at ff 90% it reaches its band only at 188 us, after its averaging window has begun. At ff the model bench finds no current limit (the far point carries 8289 nA where the branch line gives 6571 nA). At ff the power is 2169 to 2274 nW (the power row is judged at tt only).
 
-Each bench's maximum time step was chosen by halving it (design/results/timestep.md, `make -C design timestep` with the runs at the benches' own steps read from the CI run above). Halving moves every judged figure by at most a tenth of its row's limit, except at the places that signoff/pending lists under `timestep`: the step bench at tt and ff, whose 150 pF gain-bandwidth moves by 0.56 and 0.28 kHz against 0.2 kHz and whose 15 pF overshoot at ff and 10% of supply falls from 4.40% to 0.39%, the model bench at tt, whose parameter_change_pct moves by 3.1 points against 0.5, and the model and thd benches at ff, which give no figure at either step. None of these changes a row's verdict, but those figures are not settled in the step, and a finer step for them was not run. The benches ran at 10 ns before. That step was too coarse for the loop's fast edges at each phase swap, and it gave false figures: a ripple at ff of 9.81 mV where 1.25 ns gives 0.527 mV, a worst follower error at tt of 0.472 mV where 2.5 ns gives 0.776 mV, and at tt and ff settle checks that failed on an output moving by 0.2 to 2 mV between the halves of a window. At the present steps those checks pass at tt and ff on 150 pF, and only the 15 pF steps still give no figure there.
+Each bench's maximum time step was chosen by halving it (design/results/timestep.md, `make -C design timestep` with the runs at the benches' own steps read from the clean-clone CI run of commit 408eebf, which gave the same figures as the run above). Halving moves every judged figure by at most a tenth of its row's limit, except at the places that signoff/pending lists under `timestep`: the step bench at tt and ff, whose 150 pF gain-bandwidth moves by 0.56 and 0.28 kHz against 0.2 kHz and whose 15 pF overshoot at ff and 10% of supply falls from 4.40% to 0.39%, the model bench at tt, whose parameter_change_pct moves by 3.1 points against 0.5, and the model and thd benches at ff, which give no figure at either step. None of these changes a row's verdict, but those figures are not settled in the step, and a finer step for them was not run. The benches ran at 10 ns before. That step was too coarse for the loop's fast edges at each phase swap, and it gave false figures: a ripple at ff of 9.81 mV where 1.25 ns gives 0.527 mV, a worst follower error at tt of 0.472 mV where 2.5 ns gives 0.776 mV, and at tt and ff settle checks that failed on an output moving by 0.2 to 2 mV between the halves of a window. At the present steps those checks pass at tt and ff on 150 pF, and only the 15 pF steps still give no figure there.
 
 The running core's open-loop transfer (`make -C design transfer`, design/results/transfer.md) is the judge of the rebuild. The kept core meets f0 at ff (3.7 to 4.3 MHz) and the supply current at tt (247 to 277 nA) and its dead zone is at most 0.49 mV at every point but ff 10%, where the offset lies beyond the 10 mV steps. It misses gm at ss (0.15 to 1.6 uS against 2.8), gm x T0 (up to 41 pF against 24), T0 at ss (18.6 to 20 us against 7), the pairs' headroom (8.8 to 45 mV against 70) and the INP current at ff 90% (3.64 nA against 3). doc/notes/15-input-stage-choice.rst compares the three input stages that were built, and design/results/transfer.md holds every judge table, the first cut's among them.
 

@@ -3,7 +3,7 @@
 
 Each bench ran through `signoff sim` at every corner once for each maximum time step of its ladder, with the deck's `maxstep` parameter (or, for the model and thd benches, SIGNOFF_MAXSTEP) set by `--at`, one ngspice run a point. A halving passes at a point when every figure that a row judges moves by at most a tenth of that row's limit. Where neither step gives such a figure, the mean of OUT over the whole loop periods of the last 70 us of each record stands in, within 0.2 mV, and where that is missing too the halving is undecided. The chosen step is the largest one from which every halving down the ladder passes at every point. The ripple bench runs itself again at half its step, so it runs once a step, and the change that it prints (row ripple_step) or else the stand-in of its two records judges that halving. A bench runs only at the corners where one of its rows runs.
 
-This file was written by `make -C design timestep COARSE=/work/ci/build/signoff/rotor_follower FROM_RUNS=1`, which simulates nothing, from the run folders of earlier runs of design/timestep.py with the same steps, which may each have run some of the benches and corners. The runs at each bench's own step are those of the signoff run in /work/ci/build/signoff/rotor_follower, a checkout of commit b514f70 with the same blocks, benches and model code, read and not simulated again; only the halved steps were simulated for this record.
+This file was written by `make -C design timestep COARSE=/work/ci/build/signoff/rotor_follower FROM_RUNS=1`, which simulates nothing, from the run folders of earlier runs of design/timestep.py with the same steps, which may each have run some of the benches and corners. The runs at each bench's own step are those of the signoff run in /work/ci/build/signoff/rotor_follower, a checkout of commit 408eebf with the same blocks, benches and model code, read and not simulated again; only the halved steps were simulated for this record.
 
 ## Chosen steps
 
@@ -45,20 +45,20 @@ This file was written by `make -C design timestep COARSE=/work/ci/build/signoff/
 | level | ss | cload_150p_level_0.1 | 5n to 2.5n | mean OUT of level.dat 46.4370 to 46.4323 mV, moves 0.00463 of 0.2 mV; error_mv: no figure at either step | pass |
 | level | ss | cload_150p_level_0.5 | 5n to 2.5n | mean OUT of level.dat 225.0469 to 225.0468 mV, moves 0.000118 of 0.2 mV; error_mv: no figure at either step | pass |
 | level | ss | cload_150p_level_0.9 | 5n to 2.5n | mean OUT of level.dat 351.6247 to 351.6427 mV, moves 0.018 of 0.2 mV; error_mv: no figure at either step | pass |
-| level | ff | cload_150p_level_0.9 | 1.25n to 0.625n | error_mv 0.6813 to 0.6847, moves 0.0034 of 2 | pass |
 | level | ff | cload_150p_level_0.1 | 1.25n to 0.625n | error_mv 10.01 to 10.12, moves 0.11 of 2 | pass |
 | level | ff | cload_150p_level_0.5 | 1.25n to 0.625n | error_mv 1.453 to 1.505, moves 0.052 of 2 | pass |
-| step | tt | cload_15p_level_0.5 | 2.5n to 1.25n | mean OUT of step_rise.dat 259.5473 to 259.4691 mV, moves 0.0782 of 0.2 mV; overshoot_pct: no figure at either step | pass |
+| level | ff | cload_150p_level_0.9 | 1.25n to 0.625n | error_mv 0.6813 to 0.6847, moves 0.0034 of 2 | pass |
 | step | tt | cload_150p_level_0.5 | 2.5n to 1.25n | gbw_khz 36 to 36.56, moves 0.56 of 0.2 | fail |
-| step | tt | cload_15p_level_0.9 | 2.5n to 1.25n | mean OUT of step_rise.dat 459.4201 to 459.3597 mV, moves 0.0604 of 0.2 mV; overshoot_pct: no figure at either step | pass |
 | step | tt | cload_15p_level_0.1 | 2.5n to 1.25n | overshoot_pct 4.502 to 5.27, moves 0.768 of 1.5 | pass |
+| step | tt | cload_15p_level_0.5 | 2.5n to 1.25n | mean OUT of step_rise.dat 259.5473 to 259.4691 mV, moves 0.0782 of 0.2 mV; overshoot_pct: no figure at either step | pass |
+| step | tt | cload_15p_level_0.9 | 2.5n to 1.25n | mean OUT of step_rise.dat 459.4201 to 459.3597 mV, moves 0.0604 of 0.2 mV; overshoot_pct: no figure at either step | pass |
 | step | ss | cload_150p_level_0.5 | 5n to 2.5n | mean OUT of step_rise.dat 235.0008 to 234.9918 mV, moves 0.00901 of 0.2 mV; gbw_khz: no figure at either step; overshoot_pct: no figure at either step | pass |
 | step | ss | cload_15p_level_0.1 | 5n to 2.5n | mean OUT of step_fall.dat 45.2737 to 45.2790 mV, moves 0.00535 of 0.2 mV; overshoot_pct: no figure at either step | pass |
 | step | ss | cload_15p_level_0.5 | 5n to 2.5n | mean OUT of step_fall.dat 224.8729 to 224.8760 mV, moves 0.00306 of 0.2 mV; overshoot_pct: no figure at either step | pass |
 | step | ss | cload_15p_level_0.9 | 5n to 2.5n | mean OUT of step_rise.dat 415.1156 to 415.0733 mV, moves 0.0423 of 0.2 mV; overshoot_pct: no figure at either step | pass |
 | step | ff | cload_150p_level_0.5 | 1.25n to 0.625n | gbw_khz 77.1 to 77.38, moves 0.28 of 0.2 | fail |
-| step | ff | cload_15p_level_0.5 | 1.25n to 0.625n | mean OUT of step_fall.dat 276.4348 to 276.4831 mV, moves 0.0483 of 0.2 mV; overshoot_pct: no figure at either step | pass |
 | step | ff | cload_15p_level_0.1 | 1.25n to 0.625n | overshoot_pct 4.401 to 0.3876, moves 4.01 of 1.5 | fail |
+| step | ff | cload_15p_level_0.5 | 1.25n to 0.625n | mean OUT of step_fall.dat 276.4348 to 276.4831 mV, moves 0.0483 of 0.2 mV; overshoot_pct: no figure at either step | pass |
 | step | ff | cload_15p_level_0.9 | 1.25n to 0.625n | mean OUT of step_fall.dat 493.4976 to 493.5172 mV, moves 0.0196 of 0.2 mV; overshoot_pct: no figure at either step | pass |
 | static | tt | cload_15p | 2.5n to 1.25n | error_mv 1.16 to 1.194, moves 0.034 of 0.3 | pass |
 | static | ss | cload_15p | 5n to 2.5n | mean OUT of static.dat 403.9436 to 403.9609 mV, moves 0.0173 of 0.2 mV; error_mv: no figure at either step | pass |
