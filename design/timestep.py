@@ -19,6 +19,7 @@ import runs
 import signoff_points
 
 from measure import edges, waveform
+from model import characterise
 
 CONFIG = "signoff/rotor_follower.toml"
 CONFIG_FILES = (runs.ROOT / "signoff" / "rotor_follower.limits.toml", runs.ROOT / CONFIG)
@@ -50,8 +51,6 @@ MAXSTEP_PARAMETER = re.compile(
     r"^\.param\s+maxstep\s*=\s*\{\s*vdd\s*<\s*([0-9.]+)\s*\?\s*(\S+)\s*:\s*\(\s*vdd\s*<\s*([0-9.]+)\s*\?\s*(\S+)\s*:\s*(\S+?)\s*\)\s*\}\s*$",
     re.MULTILINE,
 )
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
 # signoff sim takes no single sample, so a bench whose rows all take mismatch samples runs two
 SAMPLED = 2
 
@@ -61,10 +60,11 @@ PASS, FAIL, UNDECIDED = "pass", "fail", "undecided"
 # configuration
 
 def seconds(text):
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([munpf]?)s?", str(text).strip().lower())
-    if not match or float(match.group(1)) <= 0:
-        raise runs.DesignError(f"{text!r} is not a positive time")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    """A positive SPICE time such as '1.25n' in seconds, read as the model's characterisation reads it."""
+    try:
+        return characterise.seconds(text)
+    except characterise.CharacterisationError as error:
+        raise runs.DesignError(str(error)) from None
 
 
 def step_text(step):
@@ -175,8 +175,6 @@ def deck_steps(text, corner_vdd, where):
 def bench_steps(bench, corner_vdd):
     """The bench's own maximum step at each corner: its deck's, or the model's table for the command benches."""
     if bench in COMMAND_BENCHES:
-        sys.path.insert(0, str(runs.ROOT))
-        from model import characterise
         return {corner: characterise.MAX_STEP[corner] for corner in corner_vdd if corner in characterise.MAX_STEP}
     path = runs.ROOT / "benches" / f"{bench}.sp"
     return deck_steps(path.read_text(), corner_vdd, path.relative_to(runs.ROOT))
