@@ -311,6 +311,11 @@ def deck_run_step(text, vdd, where):
     return seconds(lines[-1])
 
 
+def check_run_step(path, step, job):
+    if not math.isclose(step, job.step, rel_tol=1e-6):
+        raise runs.DesignError(f"{path}: ran at {step_text(step)}, not {step_text(job.step)}")
+
+
 def signoff_run_outcome(job, out):
     """The Outcomes of a job read from a signoff run's folder (out holds spec/BENCH/CORNER_...), which must
     have run at the job's step: its nominal run, or its samples 1 to job.samples, as signoff sim numbers them."""
@@ -330,9 +335,7 @@ def signoff_run_outcome(job, out):
             notes = STEP_NOTE.findall(log.read_text(errors="replace"))
             if len(notes) != 1:
                 raise runs.DesignError(f"{log}: {len(notes)} notes of the maximum time step, expected one")
-            step = float(notes[0]) * 1e-9
-            if not math.isclose(step, job.step, rel_tol=1e-6):
-                raise runs.DesignError(f"{path}: ran at {step_text(step)}, not {step_text(job.step)}")
+            check_run_step(path, float(notes[0]) * 1e-9, job)
             if index == 0:
                 found += command_outcome_of(job, log)
             continue
@@ -341,9 +344,8 @@ def signoff_run_outcome(job, out):
             continue
         if point.mismatch != bool(job.samples) or (job.samples and not 1 <= index <= job.samples):
             continue
-        step = deck_run_step((path / "run.sp").read_text(errors="replace"), float(point.parameters["vdd"]), path)
-        if not math.isclose(step, job.step, rel_tol=1e-6):
-            raise runs.DesignError(f"{path}: ran at {step_text(step)}, not {step_text(job.step)}")
+        check_run_step(path, deck_run_step((path / "run.sp").read_text(errors="replace"),
+                                           float(point.parameters["vdd"]), path), job)
         found.append(Outcome(job, point.seed if point.mismatch else 0, point.figures, point.reason,
                              stand_in(path, STAND_IN_FILES.get(job.bench, ()))))
     expected = max(job.samples, 1)
@@ -456,6 +458,13 @@ def halvings(steps):
     return [(first, second) for first, second in zip(ladder, ladder[1:]) if abs(first - 2 * second) < 1e-6 * first]
 
 
+def halving_pairs(bench, steps):
+    """(coarse, fine) pairs to judge; a bench that halves itself pairs each of its steps with its own second run."""
+    if bench in OWN_HALVING:
+        return [(step, step / 2) for step in sorted(set(steps), reverse=True)]
+    return halvings(steps)
+
+
 def chosen_step(verdicts):
     """Largest coarse step from which every halving down the ladder passes, or None.
 
@@ -497,41 +506,23 @@ def report(outcomes, tolerance, command, note, from_runs=False, coarse_note=""):
                 continue
             units = sorted({(o.job.point, o.seed) for o in own}, key=lambda unit: (point_label(unit[0]), unit[1]))
             verdicts = {}
-            if bench in OWN_HALVING:
-                for step in sorted({o.job.step for o in own}, reverse=True):
-                    found = []
-                    for point, seed in units:
-                        label = point_label(point) + (f", seed {seed}" if seed else "")
-                        first = by_key.get((bench, corner, point, seed, step))
-                        halving = f"{step_text(step)} to {step_text(step / 2)}, the bench's own second run"
-                        if first is None:
-                            found.append(UNDECIDED)
-                            pair_rows.append([bench, corner, label, halving, "a run is missing", UNDECIDED])
-                            continue
-                        comparison = own_compare(first, tolerance[(bench, corner)].get(point, {}))
-                        found.append(comparison.verdict)
-                        detail = comparison.worst + "".join(f"; {text}" for text in comparison.notes)
-                        pair_rows.append([bench, corner, label, halving, detail, comparison.verdict])
-                    verdicts[(step, step / 2)] = pair_verdict(found)
-                choice[(bench, corner)] = (chosen_step(verdicts), sorted({o.job.step for o in own}, reverse=True),
-                                           verdicts)
-                continue
-            for coarse, fine in halvings(o.job.step for o in own):
+            own_run = bench in OWN_HALVING
+            for coarse, fine in halving_pairs(bench, [o.job.step for o in own]):
+                halving = f"{step_text(coarse)} to {step_text(fine)}" + (", the bench's own second run" if own_run else "")
                 found = []
                 for point, seed in units:
-                    first = by_key.get((bench, corner, point, seed, coarse))
-                    second = by_key.get((bench, corner, point, seed, fine))
                     label = point_label(point) + (f", seed {seed}" if seed else "")
+                    first = by_key.get((bench, corner, point, seed, coarse))
+                    second = first if own_run else by_key.get((bench, corner, point, seed, fine))
                     if first is None or second is None:
                         found.append(UNDECIDED)
-                        pair_rows.append([bench, corner, label, f"{step_text(coarse)} to {step_text(fine)}",
-                                          "a run is missing", UNDECIDED])
+                        pair_rows.append([bench, corner, label, halving, "a run is missing", UNDECIDED])
                         continue
-                    comparison = compare(first, second, tolerance[(bench, corner)].get(point, {}))
+                    judged_here = tolerance[(bench, corner)].get(point, {})
+                    comparison = own_compare(first, judged_here) if own_run else compare(first, second, judged_here)
                     found.append(comparison.verdict)
                     detail = comparison.worst + "".join(f"; {text}" for text in comparison.notes)
-                    pair_rows.append([bench, corner, label, f"{step_text(coarse)} to {step_text(fine)}", detail,
-                                      comparison.verdict])
+                    pair_rows.append([bench, corner, label, halving, detail, comparison.verdict])
                 verdicts[(coarse, fine)] = pair_verdict(found)
             choice[(bench, corner)] = (chosen_step(verdicts), sorted({o.job.step for o in own}, reverse=True), verdicts)
 
