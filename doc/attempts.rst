@@ -1,7 +1,7 @@
 Attempts on rows not met
 ========================
 
-Each attempt below changed the core and was judged on hand-run transients at tt (10 mV steps at 15 pF, settled at the level named, with the output averaged over whole PD periods). The rows are judged at every corner by `signoff run`; the corner results are in the README's table and the open rows in signoff/pending. Every bench figure below ran at the benches' former maximum time step of 10 ns, which misses the loop's fast edges (on the present core it gave a worst follower error at tt of 0.472 mV where 2.5 ns gives 0.776 mV, and a ripple at ff of 9.81 mV where 1.25 ns gives 0.527 mV, in the CI run of commit b514f70); the benches now run at 5, 2.5 and 1.25 ns at ss, tt and ff (design/results/timestep.md), and only the README and signoff/pending give figures at those steps.
+Each attempt below changed the core and was judged on hand-run transients at tt (10 mV steps at 15 pF, settled at the level named, with the output averaged over whole PD periods). The rows are judged at every corner by `signoff run`; the corner results are in the README's table and the open rows in signoff/pending. Every bench figure below ran at the benches' former maximum time step of 10 ns, which misses the loop's fast edges (on the present core's schematic it gave a worst follower error at tt of 0.472 mV and a ripple at ff of 9.81 mV in the signoff run of commit 0f8658d, where the CI run of commit b514f70 at 2.5 and 1.25 ns gives 0.776 mV and 0.527 mV); the benches now run at 5, 2.5 and 1.25 ns at ss, tt and ff (design/results/timestep.md), and only the README and signoff/pending give figures at those steps.
 
 Overshoot and stability at 15 pF
 --------------------------------

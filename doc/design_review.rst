@@ -322,9 +322,9 @@ Found in use
      - Fix
      - Test or run
    * - B1
-     - The benches' 10 ns maximum step missed the loop's fast edges: ff ripple read 9.81 mV, 0.527 mV at 1.25 ns.
+     - The benches' 10 ns step missed fast edges: ff ripple 9.81 mV (signoff run 0f8658d), 0.527 mV at 1.25 ns (CI run b514f70), schematic.
      - high
-     - Steps of 5, 2.5, 1.25 ns at ss, tt, ff.
+     - 5, 2.5, 1.25 ns at ss, tt, ff.
      - ripple_step row; make -C design timestep
    * - B2
      - The pin tables called EN low a hold, but the core's leakage moves OUT, fastest at ff.

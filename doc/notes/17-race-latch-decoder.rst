@@ -157,7 +157,7 @@ What is still missed, by this block:
 - gm x T0 at tt 90% is 24.0 pF, at the limit, because every pulse now reaches the output. ss 90% (27.4 pF) was 23.0 before.
 - The packet: 3.8 to 98 fC against 6 fC (12 fC at most). At ss the packet (about 20 to 50 fC in a 17 us period) is as large as the linear charge at 2 to 5 mV, so the ss transfer is close to a relay and its steps are not monotonic (ss 50%: -41 nA at -1 mV, -14 nA at -2 mV). A packet within budget needs an end one gate after the grant at the output, about 20 ns at ss and 0.3 ns at ff, where this decoder ends five gates after the second crossing.
 
-The level bench at tt (``signoff sim -j 2 signoff/rotor_follower.toml level --corner tt --samples 0 --out build/sim_level``) gives a follower error of 0.059, 0.26 and 0.31 mV at 10, 50 and 90% of supply (5.94, 1.77 and 1.48 mV on the kept core) and a power of 105 to 113 nW (74 to 77 nW before). follow_tt and power stay met. That run used the benches' former 10 ns maximum step; at the present 2.5 ns the level bench at tt gives 0.776, 0.058 and 0.076 mV and 122 to 135 nW (CI run of commit b514f70).
+The level bench at tt (``signoff sim -j 2 signoff/rotor_follower.toml level --corner tt --samples 0 --out build/sim_level``) gives a follower error of 0.059, 0.26 and 0.31 mV at 10, 50 and 90% of supply (5.94, 1.77 and 1.48 mV on the kept core) and a power of 105 to 113 nW (74 to 77 nW before). follow_tt and power stay met. That run used the benches' former 10 ns maximum step; at the present 2.5 ns the level bench at tt gives 0.776, 0.058 and 0.076 mV and 122 to 135 nW on the schematic (CI run of commit b514f70).
 
 Output stage
 ------------

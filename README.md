@@ -61,7 +61,7 @@ Each bench's maximum time step was chosen by halving it (design/results/timestep
 
 The running core's open-loop transfer (`make -C design transfer`, design/results/transfer.md) is the judge of the rebuild. The kept core meets f0 at ff (3.7 to 4.3 MHz) and the supply current at tt (247 to 277 nA) and its dead zone is at most 0.49 mV at every point but ff 10%, where the offset lies beyond the 10 mV steps. It misses gm at ss (0.15 to 1.6 uS against 2.8), gm x T0 (up to 41 pF against 24), T0 at ss (18.6 to 20 us against 7), the pairs' headroom (8.8 to 45 mV against 70) and the INP current at ff 90% (3.64 nA against 3). doc/notes/15-input-stage-choice.rst compares the three input stages that were built, and design/results/transfer.md holds every judge table, the first cut's among them.
 
-The review of the rebuilt core (doc/design_review.rst, S1 to S7) found that EN low drew 1.67 uA at ff and that each idle pair joined the two MUL nodes; both were mended in body_pair, and the offset spread of the body-driven pairs stays open. With the race-latch decoder that followed, EN low draws 1.79 uA at ff and 23 nA at tt, the same at mid-supply and at 10% of supply (benches/disabled.sp run by hand with ngspice and the signoff run's model header: EN low from the start, 15 pF, averaged from 150 to 200 us).
+The review of the rebuilt core (doc/design_review.rst, S1 to S7) found that EN low drew 1.67 uA at ff and that each idle pair joined the two MUL nodes; both were mended in body_pair, and the offset spread of the body-driven pairs stays open. With the race-latch decoder that followed, EN low draws 1.79 uA at ff and 23 nA at tt, the same at mid-supply and at 10% of supply (benches/disabled.sp on the schematic, run by hand with ngspice and the signoff run's model header: EN low from the start, 15 pF, averaged from 150 to 200 us).
 
 Three circuit slips are planted by the models configuration, each as a patch applied to a copy: the body pairs' input pins swapped, and one side's ramp MIM at half size, which the follow_tt row catches (450 mV and 27.46 mV at tt in the CI run above), and the output nfet at W 20 in place of W 10, aimed at the model_parameters row, which cannot catch it until the model is refitted (signoff/pending).
 
