@@ -5,7 +5,7 @@ COMMON := runs.py $(wildcard ../blocks/*.spice) ../measure/*.py
 
 SAMPLES ?= 200
 
-.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain noise transfer mismatch_200 crossings timestep
+.PHONY: all slopes carried tdelay kickback pulse_loss droop chain gain noise transfer mismatch_200 crossings timestep timestep_step_finer timestep_model_finer
 
 # each target already runs two ngspice processes at once
 .NOTPARALLEL:
@@ -59,6 +59,17 @@ noise: results/tdelay.csv
 # each bench's own step from the signoff run in DIR (such as ../build/signoff/rotor_follower) instead.
 timestep:
 	$(PYTHON) timestep.py $(foreach ladder,$(STEPS),--steps $(ladder)) $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs) $(if $(COARSE),--coarse-from $(abspath $(COARSE)))
+
+# The step bench one halving further down at tt and ff, where halving its own step moves the gain-bandwidth
+# at 150 pF, and at ff the 15 pF overshoot, by more than a tenth of its row's limit (results/timestep_step_finer.md);
+# RESUME and FROM_RUNS as above.
+timestep_step_finer:
+	$(PYTHON) timestep.py --bench step --corner tt,ff --steps step@tt=1.25n,0.625n --steps step@ff=0.625n,0.3125n --record timestep_step_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
+
+# The model bench one halving further down at tt, where halving its own step moves the fitted parameters by more
+# than a tenth of the model_parameters row's limit (results/timestep_model_finer.md).
+timestep_model_finer:
+	$(PYTHON) timestep.py --bench model --corner tt --steps model@tt=1.25n,0.625n --record timestep_model_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
 
 # Offset over SAMPLES fixed-seed mismatch samples at tt, through signoff sim on two cores. Only the full 200
 # samples write design/results/mismatch_200.md and .csv, and a check with fewer (SAMPLES=4) writes to

@@ -549,7 +549,8 @@ def report(outcomes, tolerance, command, note, from_runs=False, coarse_note=""):
         "or else the stand-in of its two records judges that halving. A bench runs only at the corners where one "
         "of its rows runs.",
         "",
-        (f"This file was written by `{command} FROM_RUNS=1`, which simulates nothing, from the run folders of earlier "
+        (f"This file was written by `{command}{' FROM_RUNS=1' if command.startswith('make ') else ' --from-runs'}`, "
+         "which simulates nothing, from the run folders of earlier "
          "runs of design/timestep.py with the same steps, which may each have run some of the benches and corners."
          if from_runs else f"The run was `{command}`.") + coarse_note,
         "",
@@ -632,11 +633,17 @@ def main():
     parser.add_argument("--coarse-from", type=pathlib.Path,
                         help="read each bench's runs at its own step from this signoff run's folder "
                              "(build/signoff/rotor_follower) instead of simulating them")
+    parser.add_argument("--record", metavar="NAME",
+                        help="write the result to design/results/NAME.md, NAME.csv and NAME_choice.csv, also for a "
+                             "run of some benches or corners")
     arguments = parser.parse_args()
     jobs_at_once = runs.MAX_PARALLEL
     # the pool counts a model or thd bench as one run, so it characterises on one core
     os.environ["MODEL_JOBS"] = "1"
     try:
+        if arguments.record is not None and not re.fullmatch(r"timestep(_[a-z0-9]+)+", arguments.record):
+            raise runs.DesignError(f"--record {arguments.record!r} is not timestep_NAME, "
+                                   "so it would not stand beside the whole record")
         benches = [name for name in arguments.bench.split(",") if name]
         corners = [name for name in arguments.corner.split(",") if name]
         unknown = [name for name in benches if name not in BENCHES] + [name for name in corners if name not in CORNERS]
@@ -697,14 +704,15 @@ def main():
                            + (f", a checkout of commit {coarse_commit}" if coarse_commit else "")
                            + " with the same blocks, benches and model code, read and not simulated again; only the "
                            "halved steps were simulated for this record.")
-        if not whole:
+        if not whole or arguments.record:
             command = "python3 design/timestep.py " + " ".join(simulated)
         text, choice_rows = report(outcomes, tolerance, command, runs.netlist_note(runs.BLOCKS), arguments.from_runs,
                                    coarse_note)
-        folder = runs.HERE / "results" if whole else WORK
-        target = runs.write_result("timestep", text, {"timestep.csv": csv_file(outcomes, command),
-                                                      "timestep_choice.csv": choice_csv(choice_rows, command)},
-                                   folder=folder, command=command)
+        folder = runs.HERE / "results" if whole or arguments.record else WORK
+        name = arguments.record or "timestep"
+        target = runs.write_result(name, text, {f"{name}.csv": csv_file(outcomes, command),
+                                                f"{name}_choice.csv": choice_csv(choice_rows, command)},
+                                   folder=folder, command=command, script="timestep")
     except (runs.DesignError, signoff_points.PointError, OSError, ValueError) as error:
         sys.exit(f"timestep: {error}")
     print(f"timestep: wrote {target.relative_to(runs.ROOT)}")

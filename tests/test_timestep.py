@@ -1,5 +1,6 @@
 import math
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -478,3 +479,20 @@ def test_report_rows_do_not_follow_the_order_of_the_runs():
     texts = [timestep.report(order, LEVEL_TOLERANCE, "m", "note")[0] for order in (first, first[::-1])]
     assert texts[0] == texts[1]
     assert texts[0].index("seed 1 |") < texts[0].index("seed 2 |")
+
+
+def test_report_from_runs_names_the_way_it_was_written_again():
+    outcomes = [level_outcome(2 * NS, 5.0), level_outcome(1 * NS, 5.0)]
+    made = timestep.report(outcomes, LEVEL_TOLERANCE, "make -C design timestep", "note", from_runs=True)[0]
+    assert "`make -C design timestep FROM_RUNS=1`" in made
+    python = timestep.report(outcomes, LEVEL_TOLERANCE, "python3 design/timestep.py --bench level", "note",
+                             from_runs=True)[0]
+    assert "`python3 design/timestep.py --bench level --from-runs`" in python and "FROM_RUNS" not in python
+
+
+@pytest.mark.parametrize("name", ["../timestep", "results", "timestep", "timestep_", "timestep/x", ""])
+def test_a_record_name_outside_the_results_pattern_fails_before_any_run(name, tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "design" / "timestep.py"), "--bench", "nobench", "--record", name],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0
+    assert "--record" in done.stderr and "nobench" not in done.stderr
