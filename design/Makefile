@@ -60,14 +60,13 @@ noise: results/tdelay.csv
 timestep:
 	$(PYTHON) timestep.py $(foreach ladder,$(STEPS),--steps $(ladder)) $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs) $(if $(COARSE),--coarse-from $(abspath $(COARSE)))
 
-# The step bench one halving further down at tt and ff, where halving its own step moves the gain-bandwidth
-# at 150 pF, and at ff the 15 pF overshoot, by more than a tenth of its row's limit (results/timestep_step_finer.md);
-# RESUME and FROM_RUNS as above.
+# The step bench one halving further down at tt, where halving its own step moves the gain-bandwidth at 150 pF
+# by more than a tenth of its row's limit (results/timestep_step_finer.md); RESUME and FROM_RUNS as above.
 timestep_step_finer:
-	$(PYTHON) timestep.py --bench step --corner tt,ff --steps step@tt=1.25n,0.625n --steps step@ff=0.625n,0.3125n --record timestep_step_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
+	$(PYTHON) timestep.py --bench step --corner tt --steps step@tt=1.25n,0.625n --record timestep_step_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
 
-# The model bench one halving further down at tt, where halving its own step moves the fitted parameters by more
-# than a tenth of the model_parameters row's limit (results/timestep_model_finer.md).
+# The model bench one halving further down at tt, where halving its own step moves the model_parameters row's
+# figure by more than a tenth of its limit (results/timestep_model_finer.md).
 timestep_model_finer:
 	$(PYTHON) timestep.py --bench model --corner tt --steps model@tt=1.25n,0.625n --record timestep_model_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
 

@@ -504,7 +504,11 @@ def report(outcomes, tolerance, command, note, from_runs=False, coarse_note=""):
             own = [o for o in outcomes if o.job.bench == bench and o.job.corner == corner]
             if not own:
                 continue
-            units = sorted({(o.job.point, o.seed) for o in own}, key=lambda unit: (point_label(unit[0]), unit[1]))
+            # every judged point, so that one whose runs all failed is undecided and not left out
+            found_units = {(o.job.point, o.seed) for o in own}
+            found_units |= {(point, 0) for point in tolerance.get((bench, corner), {})
+                            if not any(unit[0] == point for unit in found_units)}
+            units = sorted(found_units, key=lambda unit: (point_label(unit[0]), unit[1]))
             verdicts = {}
             own_run = bench in OWN_HALVING
             for coarse, fine in halving_pairs(bench, [o.job.step for o in own]):

@@ -299,7 +299,8 @@ def level_outcome(step, error, seed=0):
     return timestep.Outcome(job, seed, {"error_mv": error}, "", {})
 
 
-LEVEL_TOLERANCE = {("level", "ff"): timestep.judged(ROWS, "level", DEFAULTS, "ff")}
+# the ff level bench judged at 10% of supply alone; its rows judge 50% and 90% too
+LEVEL_TOLERANCE = {("level", "ff"): {LEVEL_10: timestep.judged(ROWS, "level", DEFAULTS, "ff")[LEVEL_10]}}
 RIPPLE_TOLERANCE = {("ripple", "ff"): timestep.judged(ROWS, "ripple", DEFAULTS, "ff")}
 
 
@@ -496,3 +497,11 @@ def test_a_record_name_outside_the_results_pattern_fails_before_any_run(name, tm
                           capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode != 0
     assert "--record" in done.stderr and "nobench" not in done.stderr
+
+
+def test_a_judged_point_with_no_run_at_any_step_leaves_the_halving_undecided():
+    tolerance = {("level", "ff"): timestep.judged(ROWS, "level", DEFAULTS, "ff")}
+    assert len(tolerance[("level", "ff")]) == 3
+    text, rows = timestep.report([level_outcome(2 * NS, 5.0), level_outcome(1 * NS, 5.0)], tolerance, "m", "note")
+    assert rows == [["level", "ff", "2n, 1n", "none (undecided at the finest halving)"]]
+    assert text.count("a run is missing") == 2
