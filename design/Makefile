@@ -60,15 +60,16 @@ noise: results/tdelay.csv
 timestep:
 	$(PYTHON) timestep.py $(foreach ladder,$(STEPS),--steps $(ladder)) $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs) $(if $(COARSE),--coarse-from $(abspath $(COARSE)))
 
-# The step bench one halving further down at tt, where halving its own step moves the gain-bandwidth at 150 pF
+# The step bench two halvings further down at tt, where halving its own step moves the gain-bandwidth at 150 pF
 # by more than a tenth of its row's limit (results/timestep_step_finer.md); RESUME and FROM_RUNS as above.
 timestep_step_finer:
-	$(PYTHON) timestep.py --bench step --corner tt --steps step@tt=1.25n,0.625n --record timestep_step_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
+	$(PYTHON) timestep.py --bench step --corner tt --steps step@tt=1.25n,0.625n,0.3125n --record timestep_step_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
 
-# The model bench one halving further down at tt, where halving its own step moves the model_parameters row's
-# figure by more than a tenth of its limit (results/timestep_model_finer.md).
+# The model bench two halvings further down at tt, where halving its own step moves the model_parameters row's
+# figure by more than a tenth of its limit, and one further down at ff, where it gives no figure at either step
+# (results/timestep_model_finer.md).
 timestep_model_finer:
-	$(PYTHON) timestep.py --bench model --corner tt --steps model@tt=1.25n,0.625n --record timestep_model_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
+	$(PYTHON) timestep.py --bench model --corner tt,ff --steps model@tt=1.25n,0.625n,0.3125n --steps model@ff=0.625n,0.3125n --record timestep_model_finer $(if $(RESUME),--resume) $(if $(FROM_RUNS),--from-runs)
 
 # Offset over SAMPLES fixed-seed mismatch samples at tt, through signoff sim on two cores. Only the full 200
 # samples write design/results/mismatch_200.md and .csv, and a check with fewer (SAMPLES=4) writes to

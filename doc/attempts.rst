@@ -243,3 +243,26 @@ Every attempt below is judged by the running core's open-loop transfer (``make -
      - Meets the ss output floor but raises I_max at ff to 43 uA, the ff packets to 150 to 250 fC and gm x T0 at tt 10% to 48 pF. Not kept.
 
 The period at ss is the open item. Attempts 1 to 4 and 6 run at 17 to 18 us there, because the trip chain answers MUL only after it has run far past the trip point, and attempt 5, which answers at once, loses the ordering of its two detectors between ss and tt. A chain whose two answer levels keep their order over corners, without a bias or a reference, is the next step.
+
+Maximum time step of the step and model benches
+-----------------------------------------------
+
+Each attempt halves a bench's maximum time step once more at a bench and corner where the halving check of design/results/timestep.md fails or can't be judged, through ``signoff sim`` on the schematic with estimated wire loads (netlist fingerprint 159127a13d19), and compares every judged figure with a tenth of its row's limit. The runs are design/timestep.py's, kept as design/results/timestep_step_finer.md and timestep_model_finer.md (``make -C design timestep_step_finer`` and ``timestep_model_finer``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ladder
+     - Result
+   * - 1
+     - Every bench at its own step and half of it (5, 2.5 and 1.25 ns at ss, tt and ff; design/results/timestep.md)
+     - Fails at step@tt (gbw at 150 pF 36.00 to 36.56 kHz against 0.2 kHz), step@ff (77.10 to 77.38 kHz, and the 15 pF overshoot at 10% of supply 4.40% to 0.39% against 1.5 points) and model@tt (parameter_change_pct 301.5% to 298.4% against 0.5 points); model@ff and thd@ff give no figure at either step.
+   * - 2
+     - step@tt at 1.25 and 0.625 ns, model@tt at 1.25 and 0.625 ns, model@ff at 0.625 and 0.3125 ns
+     - step@tt fails: gbw 36.56 to 36.79 kHz (moves 0.23 kHz); its three 15 pF points pass. model@tt fails: parameter_change_pct 298.4% to 299.2% (0.8 points); gbw_error_pct 22.66% to 22.92% passes (0.26 of 2.5). model@ff still gives no figure: the far point carries 8275 nA where the branch line gives 7615 nA at 0.3125 ns, against 8268 and 7597 nA at 0.625 ns.
+   * - 3
+     - step@tt and model@tt at 0.3125 ns
+     - step@tt fails on another figure: the 150 pF gbw settles (36.79 to 36.82 kHz, 0.03 kHz), but the 15 pF overshoot at 10% of supply rises from 4.869% to 15.32% (10.5 points against 1.5), all of it in the falling step (3.11% to 15.3%; the rising step 4.87% to 4.98%). model@tt: parameter_change_pct 299.2% to 299.3% (0.1 points) passes, but the transistor step ran past the characterisation's 1800 s ngspice time-out, so gbw_error_pct has a figure at 0.625 ns only and the halving fails.
+
+The moves of the settling figures shrink by two to four times a halving (the 150 pF gbw at tt by 0.56, 0.23 and 0.03 kHz, parameter_change_pct by 3.1, 0.8 and 0.1 points), as an integration error of first to second order would. The 15 pF overshoot at 10% of supply does not: 4.50%, 5.27%, 4.87% and 15.32% at 2.5, 1.25, 0.625 and 0.3125 ns. The step bench reads the overshoot from the output averaged over each loop period, so a single period's excursion sets it; why that excursion changes with the step at 15 pF was not examined. At the finest step run it is over the stability row's 15%. The step bench at ff was not run at 0.3125 ns: a point at 0.625 ns took 75 to 90 minutes beside other runs, so one at 0.3125 ns would take about three hours against the bench's 150-minute time-out. The benches stay at 5, 2.5 and 1.25 ns at ss, tt and ff; the row ``timestep`` of signoff/pending keeps the five bench and corner pairs.

@@ -35,9 +35,9 @@ Figures from the CI run (`.ci/run`, whose `signoff run signoff/rotor_follower.to
 
 | Row | Limit | tt | ss | ff | First cut, tt | Status |
 |---|---|---|---|---|---|---|
-| gbw, 150 pF | at least 2 kHz | 36.00 kHz (36.56 at half the step) | - | 77.10 kHz (77.38 at half the step) | 11.17 kHz | open (ss) |
+| gbw, 150 pF | at least 2 kHz | 36.00 kHz (36.56, 36.79 and 36.82 at 1.25, 0.625 and 0.3125 ns) | - | 77.10 kHz (77.38 at half the step) | 11.17 kHz | open (ss) |
 | overshoot, 15 and 150 pF | at most 15% | -, 0.579% | - | -, 0.420% | 0.320%, 0.194% | fails at ss at 15 pF; open |
-| stability, 15 pF at 10% and 90% | at most 15% | 4.50%, - | - | 4.40% (0.39% at half the step), - | 0.432%, 6.00% | fails at ss; open |
+| stability, 15 pF at 10% and 90% | at most 15% | 4.50% (15.32% at 0.3125 ns), - | - | 4.40% (0.39% at half the step), - | 0.432%, 6.00% | fails at ss, and at tt at 0.3125 ns; open |
 | static_error, 15 pF | at most 3 mV | 1.16 mV | - | 9.005 mV | 1.317 mV | fails at ff |
 | offset, 20 samples at tt | within 20 mV | -107.4 to 76.6 mV (mean and three sigma; samples -79.1 to 29.8 mV) | | | - (16 samples) | fails |
 | psrr, 150 pF | at least 34 dB | 41.84 dB | - | 37.26 dB | 45.13 dB | open (ss) |
@@ -57,7 +57,7 @@ Besides offset, three rows already fail, and stay pending. static_error fails at
 
 Every dash at ss has one reason: the loop period there is about 20 us at rest (up to 45 us just after a step), so only two or three whole periods fit the 70 us window in which a bench averages, where it needs ten (doc/attempts.rst, second revision). At tt and ff the 15 pF steps at mid-supply and at 90% give no figure because the output settles late or short of the step's band: it ends 1.7 mV outside that band at tt and 0.6 mV outside it at ff at mid-supply, 0.8 mV outside it at tt 90%, and at ff 90% it reaches its band only at 188 us, after its averaging window has begun. At ff the model bench finds no current limit (the far point carries 8289 nA where the branch line gives 6571 nA). At ff the power is 2169 to 2274 nW (the power row is judged at tt only).
 
-Each bench's maximum time step was chosen by halving it (design/results/timestep.md, `make -C design timestep` with the runs at the benches' own steps read from the clean-clone CI run of commit 408eebf, which gave the same figures as the run above). Halving moves every judged figure by at most a tenth of its row's limit, except at the places that signoff/pending lists under `timestep`: the step bench at tt and ff, whose 150 pF gain-bandwidth moves by 0.56 and 0.28 kHz against 0.2 kHz and whose 15 pF overshoot at ff and 10% of supply falls from 4.40% to 0.39%, the model bench at tt, whose parameter_change_pct moves by 3.1 points against 0.5, and the model and thd benches at ff, which give no figure at either step. None of these changes a row's verdict, but those figures are not settled in the step, and a finer step for them was not run. The benches ran at 10 ns before. That step was too coarse for the loop's fast edges at each phase swap, and it gave false figures: a ripple at ff of 9.81 mV where 1.25 ns gives 0.527 mV, a worst follower error at tt of 0.472 mV where 2.5 ns gives 0.776 mV, and at tt and ff settle checks that failed on an output moving by 0.2 to 2 mV between the halves of a window. At the present steps those checks pass at tt and ff on 150 pF, and only the 15 pF steps still give no figure there.
+Each bench's maximum time step was chosen by halving it (design/results/timestep.md, `make -C design timestep` with the runs at the benches' own steps read from the clean-clone CI run of commit 408eebf, which gave the same figures as the run above). Halving moves every judged figure by at most a tenth of its row's limit, except at the places that signoff/pending lists under `timestep`: the step bench at tt and ff, whose 150 pF gain-bandwidth moves by 0.56 and 0.28 kHz against 0.2 kHz and whose 15 pF overshoot at ff and 10% of supply falls from 4.40% to 0.39%, the model bench at tt, whose parameter_change_pct moves by 3.1 points against 0.5, and the model and thd benches at ff, which give no figure at either step. Halved further (design/results/timestep_step_finer.md and timestep_model_finer.md), the tt gain-bandwidth settles (36.79 to 36.82 kHz from 0.625 to 0.3125 ns), but the 15 pF overshoot at tt and 10% of supply, which the stability row judges, rises from 4.87% to 15.32%, over the row's 15%; parameter_change_pct at tt settles from 0.625 ns (299.2% to 299.3%), but at 0.3125 ns the model bench's transistor step runs past its 1800 s time-out; and at ff the model bench still finds no current limit at 0.3125 ns, while its far point and branch line move by 0.3% or less from 0.625 to 0.3125 ns. The step bench at ff was not run at 0.3125 ns (about three hours a point). Only the tt stability verdict changes at the finest step run, and the benches stay at the steps above. The benches ran at 10 ns before. That step was too coarse for the loop's fast edges at each phase swap, and it gave false figures: a ripple at ff of 9.81 mV where 1.25 ns gives 0.527 mV, a worst follower error at tt of 0.472 mV where 2.5 ns gives 0.776 mV, and at tt and ff settle checks that failed on an output moving by 0.2 to 2 mV between the halves of a window. At the present steps those checks pass at tt and ff on 150 pF, and only the 15 pF steps still give no figure there.
 
 The running core's open-loop transfer (`make -C design transfer`, design/results/transfer.md) is the judge of the rebuild. The kept core meets f0 at ff (3.7 to 4.3 MHz) and the supply current at tt (247 to 277 nA) and its dead zone is at most 0.49 mV at every point but ff 10%, where the offset lies beyond the 10 mV steps. It misses gm at ss (0.15 to 1.6 uS against 2.8), gm x T0 (up to 41 pF against 24), T0 at ss (18.6 to 20 us against 7), the pairs' headroom (8.8 to 45 mV against 70) and the INP current at ff 90% (3.64 nA against 3). doc/notes/15-input-stage-choice.rst compares the three input stages that were built, and design/results/transfer.md holds every judge table, the first cut's among them.
 
@@ -100,7 +100,7 @@ The model has three targets of its own. `make model_parameters` writes model/par
 
 Two longer design runs stay outside CI. `make mismatch_200` runs the offset bench at tt and 15 pF for 200 fixed-seed mismatch samples, two ngspice runs at a time, and writes design/results/mismatch_200.md and .csv (`make mismatch_200 SAMPLES=4` is a quick check that writes to build/ instead). `make crossings` runs each block's shortest design run and the level bench once at the crossing corners of design/crossings.toml and writes design/results/crossings.md. A design run can also be asked for other corners on its own, for example `CORNERS=crossings make -C design tdelay` (design/Makefile says how).
 
-Each bench's maximum time step is checked by halving it. The decks take it from `.param maxstep`, which the supply tells apart (5 ns at ss, 2.5 ns at tt, 1.25 ns at ff), the model and thd benches from MAX_STEP in model/characterise.py, and signoff's `--at maxstep=X` overrides both. The ripple bench runs itself again at half its step and prints the change, which the ripple_step row holds within a tenth of the ripple limit (0.2 mV). `make -C design timestep` runs every bench at its own step and at half of it through `signoff sim`, at the corners where its rows run, and writes design/results/timestep.md and .csv with the largest move of each judged figure against a tenth of its row's limit; `COARSE=../build/signoff/rotor_follower` reads the runs at the benches' own steps from the last signoff run instead of simulating them again. A bench and corner whose halving moves a figure by more than that stays in the `timestep` row of signoff/pending.
+Each bench's maximum time step is checked by halving it. The decks take it from `.param maxstep`, which the supply tells apart (5 ns at ss, 2.5 ns at tt, 1.25 ns at ff), the model and thd benches from MAX_STEP in model/characterise.py, and signoff's `--at maxstep=X` overrides both. The ripple bench runs itself again at half its step and prints the change, which the ripple_step row holds within a tenth of the ripple limit (0.2 mV). `make -C design timestep` runs every bench at its own step and at half of it through `signoff sim`, at the corners where its rows run, and writes design/results/timestep.md and .csv with the largest move of each judged figure against a tenth of its row's limit; `COARSE=../build/signoff/rotor_follower` reads the runs at the benches' own steps from the last signoff run instead of simulating them again. A bench and corner whose halving moves a figure by more than that stays in the `timestep` row of signoff/pending. `make -C design timestep_step_finer` and `timestep_model_finer` halve the step bench at tt and the model bench at tt and ff further and write design/results/timestep_step_finer.md and timestep_model_finer.md.
 
 ## Notes for integration
 
