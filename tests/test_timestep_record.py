@@ -31,13 +31,16 @@ def committed_choice():
     return choice_rows(RESULTS, "make -C design timestep")
 
 
+def pending_timestep_row():
+    """The pending row 'timestep', or an empty text where there is none."""
+    rows = [line for line in PENDING.read_text().splitlines() if line.split(None, 1)[:1] == ["timestep"]]
+    assert len(rows) <= 1
+    return rows[0] if rows else ""
+
+
 def pending_undecided():
     """bench@corner pairs that the pending row 'timestep' lists as having no chosen step."""
-    rows = [line for line in PENDING.read_text().splitlines() if line.split(None, 1)[:1] == ["timestep"]]
-    if not rows:
-        return set()
-    assert len(rows) == 1
-    return set(re.findall(r"\b([a-z]+@(?:tt|ss|ff))\b", rows[0]))
+    return set(re.findall(r"\b([a-z]+@(?:tt|ss|ff))\b", pending_timestep_row()))
 
 
 def test_record_covers_every_bench_at_the_corners_of_its_rows():
@@ -90,8 +93,7 @@ def test_a_finer_record_is_of_the_whole_record_netlist(path):
 
 @pytest.mark.parametrize("path", FINER, ids=lambda path: path.name)
 def test_pending_names_each_finer_record_whose_halving_does_not_pass(path):
-    rows = [line for line in PENDING.read_text().splitlines() if line.split(None, 1)[:1] == ["timestep"]]
     for bench, corner, _, chosen in finer_choice(path):
         if chosen.startswith("none"):
             assert f"{bench}@{corner}" in pending_undecided()
-            assert path.name.replace("_choice.csv", ".md") in rows[0]
+            assert path.name.replace("_choice.csv", ".md") in pending_timestep_row()
